@@ -1,0 +1,40 @@
+import pytest
+
+from model.loop import Capacitors, Integrator, Modulator
+
+
+def test_coefficients_from_unit_counts():
+    caps = Capacitors()
+    assert caps.a1 == pytest.approx(0.1125)
+    assert caps.c1_coefficient == pytest.approx(0.45)
+    assert caps.a2 == pytest.approx(0.18)
+
+
+@pytest.mark.parametrize("osr, bound_mv", [(128, 2.9), (512, 0.18)])
+def test_ideal_conversion_error_is_bounded_by_the_last_state(osr, bound_mv):
+    modulator = Modulator()
+    for step in range(-18, 19):
+        volts = step * 0.05
+        _, _, read = modulator.convert(volts, osr)
+        assert abs(read - volts) * 1e3 < bound_mv, volts
+
+
+def test_conversion_keeps_the_sign():
+    modulator = Modulator()
+    assert modulator.convert(0.5, 128)[2] > 0.49
+    assert modulator.convert(-0.5, 128)[2] < -0.49
+
+
+def test_finite_gain_leaks_both_ways():
+    ideal = Integrator(9, 80)
+    leaky = Integrator(9, 80, gain=1000)
+    assert ideal.pole == 1 and ideal.charge_gain == 1
+    # g = 1/(1 + 1.1125/1000), p = g (1 + 1/1000)
+    assert leaky.charge_gain == pytest.approx(1 / 1.0011125)
+    assert leaky.pole == pytest.approx(1.001 / 1.0011125)
+
+
+def test_low_gain_moves_the_word():
+    _, _, ideal = Modulator().convert(0.75, 128)
+    _, _, leaky = Modulator(ota_gain=100).convert(0.75, 128)
+    assert abs(ideal - leaky) > 1e-3
