@@ -1,12 +1,31 @@
 PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test clean
-all: rtl-cosim
+.PHONY: all deps conversion test pytest signoff clean
+all: rtl-cosim rtl-synth
 
 include $(wildcard mk/*.mk)
 
-test:
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# one whole-channel conversion at the typical corner
+conversion: deps all
+	signoff sim signoff/bitsill.toml conv128 --corner tt
+
+test: deps all pytest signoff
+
+pytest:
 	$(PYTHON) -m pytest -q tests
+
+# only SIGNOFF PASS is signed off; OPEN means every failure is on signoff/pending
+signoff:
+	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; mkdir -p build; \
+	  signoff run $$config 2>&1 | tee $$log; \
+	  case "$$(tail -n 1 $$log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 import pytest
 
+from model import decimator
 from model.loop import Capacitors, Integrator, Modulator
 
 
@@ -38,3 +39,18 @@ def test_low_gain_moves_the_word():
     _, _, ideal = Modulator().convert(0.75, 128)
     _, _, leaky = Modulator(ota_gain=100).convert(0.75, 128)
     assert abs(ideal - leaky) > 1e-3
+
+
+@pytest.mark.parametrize("osr", [128, 512])
+def test_an_electrode_switched_on_the_frame_edge_reads_only_itself(osr):
+    # the hub switches on the edge that ends eof, so sample 0 already sees the new electrode
+    modulator = Modulator()
+    old, new = -0.5, 0.5
+    bits, _, _ = modulator.run([new] * osr)
+    on_time = decimator.code_to_volts(decimator.word(bits, osr)[0])
+    bits, _, _ = modulator.run([old] + [new] * (osr - 1))
+    one_late = decimator.code_to_volts(decimator.word(bits, osr)[0])
+    levels = 0.050625 * osr * (osr - 1) / 2
+    assert abs(on_time - new) < 1.2 / levels
+    # sample 0 weighs 2/M of the frame
+    assert one_late - on_time == pytest.approx(2 / osr * (old - new), abs=2.4 / levels)

@@ -1,0 +1,79 @@
+"""One OSR-128 conversion of +0.75 V by the whole channel, against its input and against the model."""
+
+import sys
+
+from benches import measure, whole
+from model.loop import Modulator
+
+VIN = 0.75
+OSR = 128
+FRAME_END_US = whole.FRAME_START_US + OSR * whole.CYCLE_US
+WORD_US = FRAME_END_US + whole.CYCLE_US + 6
+STOP_US = FRAME_END_US + 2 * whole.CYCLE_US
+BITS = [f"d{position}" for position in range(16)]
+
+
+def convert():
+    parameters, body = whole.channel(VIN, osr=0, tm=0)
+    probes = " ".join(f"v({bit})" for bit in BITS)
+    measures = "\n".join(f"meas tran {bit}_v find v({bit}) at={WORD_US}u" for bit in BITS)
+    control = f"""save {probes} v(drdy) v(xchip.q) i(vdda) i(vdddana) i(vdddctl)
+tran 100n {STOP_US}u
+meas tran drdy_v find v(drdy) at={WORD_US}u
+{measures}
+meas tran ivdda avg i(vdda) from={whole.FRAME_START_US}u to={FRAME_END_US}u
+meas tran ishift avg i(vdddana) from={whole.FRAME_START_US}u to={FRAME_END_US}u
+meas tran idrive avg i(vdddctl) from={whole.FRAME_START_US}u to={FRAME_END_US}u
+let analog_ua = -ivdda * 1e6
+let shifters_ua = -ishift * 1e6
+let drivers_ua = -idrive * 1e6
+echo "analog_ua = $&analog_ua"
+echo "shifters_ua = $&shifters_ua"
+echo "drivers_ua = $&drivers_ua"
+"""
+    text = whole.deck("whole channel, one OSR-128 conversion", parameters, body, control)
+    printed = whole.run("channel", text, minutes=25)
+    values = measure.figures(printed, [f"{bit}_v" for bit in BITS] + ["drdy_v", "analog_ua", "shifters_ua",
+                                                                       "drivers_ua"])
+    vddd = float(whole.environment()["SIGNOFF_VDDD"])
+    if values["drdy_v"] < 0.8 * vddd:
+        raise RuntimeError(f"drdy is low ({values['drdy_v']:.3f} V) when the word is read")
+    code = measure.word([values[f"{bit}_v"] for bit in BITS], vddd)
+    return code, values
+
+
+def ota_gain():
+    """The integrator OTA's DC gain at this corner, from its own bench."""
+    lines = (whole.ROOT / "benches/ota_gain.sp").read_text().splitlines()
+    body = whole.inline_text("\n".join(lines[1:]))
+    printed = whole.run("ota_gain", "\n".join(["ota gain for the model", f".include {whole.environment()['SIGNOFF_HEADER']}",
+                                                f".include {whole.environment()['SIGNOFF_NETLIST']}",
+                                                ".option method=gear reltol=1e-4", body, ""]), minutes=5)
+    return measure.figures(printed, ["gain_db"])["gain_db"]
+
+
+def main():
+    gain_db = ota_gain()
+    code, values = convert()
+    volts = code / 2 ** 15
+    model_code, _, model_volts = Modulator(ota_gain=10 ** (gain_db / 20)).convert(VIN, OSR)
+
+    controller_ua = 0.0
+    supply = values["analog_ua"] + values["shifters_ua"] + values["drivers_ua"] + controller_ua
+    print(f"ota_gain_db = {gain_db:.3f}")
+    print(f"code = {code}")
+    print(f"model_code = {model_code}")
+    print(f"input_error_mv = {measure.error_mv(volts, VIN):.4f}")
+    print(f"model_error_mv = {measure.error_mv(volts, model_volts):.4f}")
+    for part in ("analog_ua", "shifters_ua", "drivers_ua"):
+        print(f"{part} = {values[part]:.3f}")
+    print(f"controller_ua = {controller_ua:.3f}")
+    print(f"supply_ua = {supply:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as failure:
+        print(f"conv128: {failure}", file=sys.stderr)
+        sys.exit(1)

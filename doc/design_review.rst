@@ -1,0 +1,99 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was designed, by reading and hand calculation against the specification
+and its locked limits. A second review of the plan added the cases S1 and S2. The table keeps each failing case with its
+severity, the fix taken and the run or test that covers it. Where the covering part is not built yet, the case stands on
+the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 9 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The fine buffer, sized only to finish a 10 mV residue, slews its own 1.0 V step far too slowly, so it drags the
+       sampling node back when ENF closes and the sample ends hundreds of millivolts off.
+     - Serious
+     - The fine buffer is sized for at least 1.5 V/us and 2 MHz loaded unity-gain bandwidth at the slow corner, with a
+       phase margin near 60 degrees.
+     - settle, at every corner (settling row)
+   * - R2
+     - With the output chopper at the NMOS cascode sources only, the top PMOS mirror of the fine buffer stays outside the
+       choppers and its mismatch alone gives about 0.4 mV of offset at the worst seed.
+     - Serious
+     - The output chopper also swaps the mirror at the PMOS cascode sources, so only the cascodes and the class-AB stage
+       remain outside.
+     - fine_offset, 16 seeds at every corner
+   * - R3
+     - The comparator bit reaches the controller one edge after its cycle, so a frame counted on its own M edges would
+       take y[-1] to y[M-2] and read up to 28 mV off at OSR 128.
+     - Serious
+     - The bit of cycle n is registered at the edge that starts cycle n+1, and the last bit of a frame is counted at the
+       next frame's first edge before the accumulators clear. The model carries the same latency.
+     - tests/rtl/tb_frame.sv (directed frames with unequal first and last bits), conv128 against the model
+   * - R4
+     - The in-band noise row predicts the loop's noise with a quantizer gain of 4.3, while the one-bit loop runs at an
+       effective gain near 8, so the ideal loop reads 4 to 7 dB below the prediction.
+     - Serious
+     - The stimulus and prediction are fixed, and the figure is reported as it comes and never tuned.
+     - model_noise (not built, pending)
+   * - R5
+     - The SNDR allowance ignored the 1.62 dB droop of the frame filter at 100 Hz, which leaves 70.8 dB with the planned
+       noise.
+     - Serious
+     - The noise and distortion budget is 131 uV rms against the attenuated tone, and model_sndr fits the output
+       tone's amplitude and phase.
+     - model_sndr (not built, pending)
+   * - R6
+     - Three test-mode frames in one run would take 27 to 35 minutes against the 30-minute limit of a run.
+     - Moderate
+     - modes128 runs each test mode as its own run, and the cost of the whole circuit per cycle is measured and kept in
+       the README.
+     - modes128 at tm = 1, 2 and 3; README, simulation cost
+   * - R7
+     - The switched-capacitor CMFB starts from an arbitrary voltage and needs about 30 cycles to settle, which spoils the
+       only frame of a whole-circuit run.
+     - Moderate
+     - The controller holds the integrators in reset for 32 cycles after rst_n is released.
+     - conv128 and modes128 (warm-up in every run), tests/rtl/tb_frame.sv
+   * - R8
+     - A capacitor-ratio error of 0.55 % already fails the stf row.
+     - Moderate
+     - Every ratio is made of whole units of one shape (C1:C2 = 9:80, C3:C4:C5 = 45:18:100), and the model reads the
+       counts from the netlist.
+     - conv128 model (counts from analog/integrator.spice), model_ntf (not built, pending)
+   * - R9
+     - level_up is weakest at ss, -20 C with VDDD at 1.08 V and VDDA at 3.6 V, which is no locked corner.
+     - Moderate
+     - The pull-down is sized for at least three times the pull-up current at that point.
+     - level_up crossing run outside CI (not run yet, pending)
+   * - R10
+     - The loop overloads in the top few percent of full scale, and at 1.0 V DC the second integrator runs away.
+     - Moderate
+     - The linear range is stated in the datasheet, and the controller sets OVR when abs(acc1) exceeds 0.95 M or the word
+       saturates.
+     - tests/test_decimator.py (OVR threshold), model cases at 0.97, 0.99 and 1.0 V (not built, pending)
+   * - R11
+     - d_cosim draws no current, so a transient supply figure misses the controller.
+     - Moderate
+     - conv128 adds the controller's power from OpenSTA on its synthesized netlist as an estimate and prints the parts.
+     - conv128 (supply_current row)
+   * - S1
+     - DRDY rises after the next frame has begun, so a hub that switches electrodes on DRDY feeds the first sample of
+       the new frame from the old electrode, an error of 2/M of the step (3.9 mV at OSR 512 for 1 V).
+     - Serious
+     - The controller has an output EOF, high during the last cycle before each frame, and the hub switches on the
+       clock edge that ends it.
+     - tests/rtl/tb_frame.sv (EOF timing), tests/test_loop.py (an electrode switched on the frame edge, and one
+       cycle late)
+   * - S2
+     - TM is sampled at the frame start, so a tester that changes TM on DRDY reads the previous mode's word and can
+       blame the wrong path.
+     - Moderate
+     - The controller outputs the TM and OSR of each word's frame (DTM, DOSR), updated together with DOUT.
+     - tests/rtl/tb_frame.sv (TM and OSR changed on DRDY), modes128 (the word's tag must equal tm)
