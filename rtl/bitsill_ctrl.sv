@@ -38,12 +38,12 @@ module bitsill_ctrl (
     logic [2:0] cycle_ahead;
     logic signed [17:0] y;
 
-    assign last       = osr_run ? 9'd511 : 9'd127;
-    assign frame_edge = warm ? (cycle == 9'(WARMUP)) : (cycle == last);
-    assign eof_next   = warm ? (cycle == 9'(WARMUP - 1)) : (cycle == last - 9'd1);
+    assign last        = osr_run ? 9'd511 : 9'd127;
+    assign frame_edge  = warm ? (cycle == 9'(WARMUP)) : (cycle == last);
+    assign eof_next    = warm ? (cycle == 9'(WARMUP - 1)) : (cycle == last - 9'd1);
     assign cycle_next  = cycle + 9'd1;
     assign cycle_ahead = cycle[2:0] + 3'd2;
-    assign y          = bs ? 18'sd1 : -18'sd1;
+    assign y           = bs ? 18'sd1 : -18'sd1;
 
     // word of the finished frame
     logic signed [22:0] num;
@@ -57,6 +57,7 @@ module bitsill_ctrl (
     always_comb begin
         num = 23'(acc2) * 23'sd9 + 23'(acc1) * 23'sd32;
         product = osr_last ? 48'(num) * 48'(GAIN_512) : 48'(num) * 48'(GAIN_128);
+        // add 2^23 before the arithmetic shift, so ties round up
         rounded = (product + 48'sd8388608) >>> 24;
         saturated_high = rounded > 48'sd32767;
         saturated_low  = rounded < -48'sd32768;
@@ -65,7 +66,7 @@ module bitsill_ctrl (
         else if (saturated_low)
             word = 16'h8000;
         else
-            word = rounded[15:0];
+            word = 16'(rounded);
         magnitude = acc1 < 0 ? -acc1 : acc1;
         overrange = saturated_high || saturated_low
                     || magnitude > (osr_last ? LIMIT_512 : LIMIT_128);

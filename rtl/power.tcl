@@ -1,0 +1,15 @@
+read_liberty $env(RTL_LIBERTY)
+read_verilog build/rtl/bitsill_ctrl.v
+link_design bitsill_ctrl
+
+create_clock -name clk -period 8000 [get_ports clk]
+set_input_delay 0 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
+set_load 0.01 [all_outputs]
+
+# activity from the zero-delay gate simulation, so glitches are not counted
+read_vcd -scope tb_frame/dut $env(RTL_VCD)
+
+report_power
+set total [lindex [sta::design_power [sta::cmd_scene]] 3]
+puts [format "ctrl_power_uw = %.4f" [expr {$total * 1e6}]]
+puts [format "ctrl_ua = %.4f" [expr {$total / 1.2 * 1e6}]]
