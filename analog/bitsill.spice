@@ -4,15 +4,16 @@
 xbias VDDA VSS ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vocm bias_gen
 
 * logic inputs up to VDDA
-xupclk VDDA VDDD VSS CLK clk clkb level_up
-xupchop VDDA VDDD VSS CHOP chop chopb level_up
+* spice names ignore case, so the VDDA-level nets carry an _hv suffix to stay apart from the ports
+xupclk VDDA VDDD VSS CLK clk_hv clkb_hv level_up
+xupchop VDDA VDDD VSS CHOP chop_hv chopb_hv level_up
 xuprst VDDA VDDD VSS RSTI rst rstb level_up
-xupshort VDDA VDDD VSS SHORT short shortb level_up
-xupcallow VDDA VDDD VSS CALLOW callow callowb level_up
-xupfallow VDDA VDDD VSS FALLOW fallow fallowb level_up
+xupshort VDDA VDDD VSS SHORT short_hv shortb_hv level_up
+xupcallow VDDA VDDD VSS CALLOW callow_hv callowb_hv level_up
+xupfallow VDDA VDDD VSS FALLOW fallow_hv fallowb_hv level_up
 
-xclocks VDDA VSS clk chop ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db latch ch chb clock_gen
-xtiming VDDA VSS ib8 ph1d short callow fallow enc encb enf enfb sel selb buffer_timing
+xclocks VDDA VSS clk_hv chop_hv ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db latch ch chb clock_gen
+xtiming VDDA VSS ib8 ph1d short_hv callow_hv fallow_hv enc encb enf enfb sel selb buffer_timing
 
 * input legs
 xlegp VDDA VSS ib1 ib2 INP VREF sampp enc encb enf enfb sel selb ch chb input_leg

@@ -1,12 +1,13 @@
 * whole-channel test environment: bench supplies, sources and the controller
 * expects .param vin (differential volts), osr (1 for 512), tm1, tm0
 
-vdda vdda 0 {vdd}
+* supplies ramp up in 2 us, because the hv latches have no dc solution at full supply
+vdda vdda 0 pwl(0 0 2u {vdd})
 * bitsill's own VDDD (level shifters) apart from the controller's
-vdddana vddd_ana 0 {vddd}
-vdddctl vddd_ctl 0 {vddd}
+vdddana vddd_ana 0 pwl(0 0 2u {vddd})
+vdddctl vddd_ctl 0 pwl(0 0 2u {vddd})
 
-vrefsrc vref_src 0 1.0
+vrefsrc vref_src 0 pwl(0 0 2u 1.0)
 rref vref_src vref 1
 cref vref 0 100n
 
@@ -34,3 +35,6 @@ xctrl vddd_ctl 0 clk rst_n osr_pin tm1_pin tm0_pin bs rsti chop short callow fal
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 controller
 
 xchip vdda vddd_ana 0 vref inp inn clk chop rsti short callow fallow bs bitsill
+
+* the cmfb control nodes have no dc path, so they start at their settled tt value and the warm-up does the rest
+.ic v(xchip.xmod.xint1.xota.vcmc)=0.898 v(xchip.xmod.xint2.xota.vcmc)=0.898

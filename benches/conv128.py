@@ -1,9 +1,12 @@
 """One OSR-128 conversion of +0.75 V by the whole channel, against its input and against the model."""
 
+import os
+import subprocess
 import sys
 
 from benches import measure, whole
 from model.loop import Modulator
+from model.netlist import capacitors
 
 VIN = 0.75
 OSR = 128
@@ -46,19 +49,35 @@ def ota_gain():
     """The integrator OTA's DC gain at this corner, from its own bench."""
     lines = (whole.ROOT / "benches/ota_gain.sp").read_text().splitlines()
     body = whole.inline_text("\n".join(lines[1:]))
-    printed = whole.run("ota_gain", "\n".join(["ota gain for the model", f".include {whole.environment()['SIGNOFF_HEADER']}",
-                                                f".include {whole.environment()['SIGNOFF_NETLIST']}",
-                                                ".option method=gear reltol=1e-4", body, ""]), minutes=5)
+    env = whole.environment()
+    text = "\n".join(["ota gain for the model", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+                      whole.BLOCK_OPTIONS, body, ""])
+    printed = whole.run("ota_gain", text, minutes=10)
     return measure.figures(printed, ["gain_db"])["gain_db"]
+
+
+def controller_current():
+    """The controller's supply current from OpenSTA on its gate netlist, at the activity of a gate-level frame run."""
+    vcd = whole.ROOT / "build/rtl/frame.vcd"
+    netlist = whole.ROOT / "build/rtl/bitsill_ctrl.v"
+    if not (vcd.exists() and netlist.exists()):
+        raise RuntimeError("build/rtl has no gate netlist or activity: run make all first")
+    liberty = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    result = subprocess.run(["sta", "-no_init", "-exit", "rtl/power.tcl"], cwd=whole.ROOT, capture_output=True,
+                            text=True, timeout=300, env=os.environ | {"RTL_LIBERTY": liberty, "RTL_VCD": str(vcd)})
+    if result.returncode != 0:
+        raise RuntimeError(f"sta failed: {result.stderr.strip()[-300:]}")
+    return measure.figures(result.stdout, ["ctrl_ua"])["ctrl_ua"]
 
 
 def main():
     gain_db = ota_gain()
     code, values = convert()
     volts = code / 2 ** 15
-    model_code, _, model_volts = Modulator(ota_gain=10 ** (gain_db / 20)).convert(VIN, OSR)
+    modulator = Modulator(capacitors(whole.ROOT / "analog/integrator.spice"), ota_gain=10 ** (gain_db / 20))
+    model_code, _, model_volts = modulator.convert(VIN, OSR)
 
-    controller_ua = 0.0
+    controller_ua = controller_current()
     supply = values["analog_ua"] + values["shifters_ua"] + values["drivers_ua"] + controller_ua
     print(f"ota_gain_db = {gain_db:.3f}")
     print(f"code = {code}")

@@ -2,6 +2,10 @@ modes128: one OSR-128 frame of +0.75 V in test mode tm
 * tm = 1 shorted (reads 0 V), 2 coarse buffer only, 3 fine buffer only (both read the input)
 .param tm=1
 .param vin=0.75 osr=0 tm1='floor(tm / 2)' tm0='tm - 2 * floor(tm / 2)'
+* ngspice drops trtol to 1 under XSPICE, which doubles the time points of a cycle; xtrtol 3 cuts
+* the cost by a quarter, while xtrtol 7 or reltol 2e-4 stalled at the one-shot edges
+.option method=gear reltol=1e-4 xtrtol=3
+
 .include $ROOT/analog/input_leg.spice
 .include $ROOT/analog/integrator.spice
 .include $ROOT/analog/modulator.spice
@@ -28,31 +32,31 @@ let weight = 1
 let unknown = 0
 foreach bit d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
   meas tran level find v($bit) at=1310u
-  if level > 0.8 * logic
+  if level gt 0.8 * logic
     let code = code + weight
   else
-    if level > 0.2 * logic
+    if level gt 0.2 * logic
       let unknown = unknown + 1
     end
   end
   let weight = weight * 2
 end
-if code > 32767
+if code gt 32767
   let code = code - 65536
 end
 let volts = code / 32768
 let expected = 0.75
-if mode < 1.5
+if mode lt 1.5
   let expected = 0
 end
-let tagged = 2 * (tag1 > 0.5 * logic) + (tag0 > 0.5 * logic)
+let tagged = 2 * (tag1 gt 0.5 * logic) + (tag0 gt 0.5 * logic)
 echo "code = $&code"
 echo "tagged_mode = $&tagged"
-if ready > 0.8 * logic
-  if abs(tagged - mode) > 0.5
+if ready gt 0.8 * logic
+  if abs(tagged - mode) gt 0.5
     echo "modes128: the word is tagged with mode $&tagged"
   else
-  if unknown < 0.5
+  if unknown lt 0.5
     let mode_error_mv = abs(volts - expected) * 1000
     echo "mode_error_mv = $&mode_error_mv"
   else

@@ -17,13 +17,13 @@ CYCLE_US = 8
 
 
 def inline(path):
-    """A file's text with every `.include $ROOT/...` replaced by that file and $ROOT by the project's path."""
+    """A file's text with every `.include $ROOT/...` replaced by that file, and $ROOT and $PDK_ROOT by their paths."""
     return inline_text((ROOT / path).read_text())
 
 
 def inline_text(text):
     text = INCLUDE.sub(lambda match: inline(match.group(1)), text)
-    return text.replace("$ROOT", str(ROOT))
+    return text.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
 
 
 def environment():
@@ -34,13 +34,19 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def deck(title, parameters, body, control):
+# ngspice drops trtol to 1 when XSPICE devices are present, which doubles the time points of a cycle;
+# xtrtol 3 cuts the cost of a cycle by a quarter, while xtrtol 7 or reltol 2e-4 stalled at the one-shot edges
+CHANNEL_OPTIONS = ".option method=gear reltol=1e-4 xtrtol=3"
+BLOCK_OPTIONS = ".option method=gear reltol=1e-4"
+
+
+def deck(title, parameters, body, control, options=CHANNEL_OPTIONS):
     """Title, signoff's header and cells, parameters, body, control block."""
     env = environment()
     lines = [title,
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
-             ".option method=gear reltol=1e-4"]
+             options]
     lines += [f".param {name}={value}" for name, value in parameters.items()]
     lines += [body, ".control", control, ".endc", ".end", ""]
     return "\n".join(lines)

@@ -1,7 +1,12 @@
+import pathlib
+
 import pytest
 
 from model import decimator
 from model.loop import Capacitors, Integrator, Modulator
+from model.netlist import capacitors
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def test_coefficients_from_unit_counts():
@@ -54,3 +59,24 @@ def test_an_electrode_switched_on_the_frame_edge_reads_only_itself(osr):
     assert abs(on_time - new) < 1.2 / levels
     # sample 0 weighs 2/M of the frame
     assert one_late - on_time == pytest.approx(2 / osr * (old - new), abs=2.4 / levels)
+
+
+def test_netlist_counts_are_the_planned_ratios():
+    caps = capacitors(ROOT / "analog" / "integrator.spice")
+    assert (caps.c1, caps.c2, caps.c3, caps.c4, caps.c5) == (9, 80, 45, 18, 100)
+
+
+def test_netlist_reader_refuses_a_lopsided_array(tmp_path):
+    text = (ROOT / "analog" / "integrator.spice").read_text()
+    lopsided = tmp_path / "integrator.spice"
+    lopsided.write_text(text.replace("xc2n80 ", "* xc2n80 ", 1))
+    with pytest.raises(ValueError):
+        capacitors(lopsided)
+
+
+def test_netlist_reader_refuses_a_second_shape(tmp_path):
+    text = (ROOT / "analog" / "integrator.spice").read_text()
+    reshaped = tmp_path / "integrator.spice"
+    reshaped.write_text(text.replace("xc2p80 SUMP OUTP cap_cmim w=6.06u", "xc2p80 SUMP OUTP cap_cmim w=6.1u", 1))
+    with pytest.raises(ValueError):
+        capacitors(reshaped)

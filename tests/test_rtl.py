@@ -35,42 +35,19 @@ def test_make_rtl_test():
     assert result["overranges"] > 0 and result["saturations"] > 0
 
 
-# the bench must reject a controller that counts y[-1] .. y[M-2]
-def test_bench_rejects_late_bit(tmp_path):
-    source = RTL.read_text()
-    late = re.sub(r"assign y\s+= bs \?", "logic bs_late;\n    always_ff @(posedge clk) bs_late <= bs;\n    assign y = bs_late ?",
-                  source)
-    assert late != source
-    mutant = tmp_path / "late.sv"
-    mutant.write_text(late)
-    run = run_bench(mutant, tmp_path)
+# each patch is a deliberate test bug applied to a copy of the controller
+@pytest.mark.parametrize("bug", ["late_bit", "running_mode", "chop_phase", "short_warmup"])
+def test_bench_rejects_planted_bug(tmp_path, bug):
+    assert shutil.which("patch"), "patch is not installed"
+    copy = tmp_path / "rtl" / "bitsill_ctrl.sv"
+    copy.parent.mkdir()
+    copy.write_text(RTL.read_text())
+    patch = ROOT / "tests" / "cases" / "rtl" / f"{bug}.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True, text=True)
+    assert copy.read_text() != RTL.read_text()
+    run = run_bench(copy, tmp_path)
     assert run.returncode != 0
     assert figures(run.stdout).get("failures", 1) > 0
-
-
-# and one that reports the running frame's mode with the finished frame's word
-def test_bench_rejects_running_mode(tmp_path):
-    source = RTL.read_text()
-    wrong = source.replace("dtm  <= tm_last;", "dtm  <= tm_run;")
-    assert wrong != source
-    mutant = tmp_path / "mode.sv"
-    mutant.write_text(wrong)
-    run = run_bench(mutant, tmp_path)
-    assert run.returncode != 0
-
-
-@pytest.mark.parametrize("mutation", [
-    ("chop  <= ~warm & cycle_ahead[2];", "chop  <= ~warm & cycle_next[2];"),
-    ("frame_edge  = warm ? (cycle == 9'(WARMUP))", "frame_edge  = warm ? (cycle == 9'(WARMUP - 1))"),
-])
-def test_bench_rejects_timing(tmp_path, mutation):
-    source = RTL.read_text()
-    wrong = source.replace(*mutation)
-    assert wrong != source
-    mutant = tmp_path / "timing.sv"
-    mutant.write_text(wrong)
-    run = run_bench(mutant, tmp_path)
-    assert run.returncode != 0
 
 
 # the synthesized netlist runs the same directed test
