@@ -10,39 +10,6 @@ from model.netlist import capacitors
 
 VIN = 0.75
 OSR = 128
-FRAME_END_US = whole.FRAME_START_US + OSR * whole.CYCLE_US
-WORD_US = FRAME_END_US + whole.CYCLE_US + 6
-STOP_US = FRAME_END_US + 2 * whole.CYCLE_US
-BITS = [f"d{position}" for position in range(16)]
-
-
-def convert():
-    parameters, body = whole.channel(VIN, osr=0, tm=0)
-    probes = " ".join(f"v({bit})" for bit in BITS)
-    measures = "\n".join(f"meas tran {bit}_v find v({bit}) at={WORD_US}u" for bit in BITS)
-    control = f"""save {probes} v(drdy) v(xchip.q) i(vdda) i(vdddana) i(vdddctl)
-tran 100n {STOP_US}u
-meas tran drdy_v find v(drdy) at={WORD_US}u
-{measures}
-meas tran ivdda avg i(vdda) from={whole.FRAME_START_US}u to={FRAME_END_US}u
-meas tran ishift avg i(vdddana) from={whole.FRAME_START_US}u to={FRAME_END_US}u
-meas tran idrive avg i(vdddctl) from={whole.FRAME_START_US}u to={FRAME_END_US}u
-let analog_ua = -ivdda * 1e6
-let shifters_ua = -ishift * 1e6
-let drivers_ua = -idrive * 1e6
-echo "analog_ua = $&analog_ua"
-echo "shifters_ua = $&shifters_ua"
-echo "drivers_ua = $&drivers_ua"
-"""
-    text = whole.deck("whole channel, one OSR-128 conversion", parameters, body, control)
-    printed = whole.run("channel", text, minutes=25)
-    values = measure.figures(printed, [f"{bit}_v" for bit in BITS] + ["drdy_v", "analog_ua", "shifters_ua",
-                                                                       "drivers_ua"])
-    vddd = float(whole.environment()["SIGNOFF_VDDD"])
-    if values["drdy_v"] < 0.8 * vddd:
-        raise RuntimeError(f"drdy is low ({values['drdy_v']:.3f} V) when the word is read")
-    code = measure.word([values[f"{bit}_v"] for bit in BITS], vddd)
-    return code, values
 
 
 def ota_gain():
@@ -72,7 +39,9 @@ def controller_current():
 
 def main():
     gain_db = ota_gain()
-    code, values = convert()
+    code, tag, values = whole.frame("channel", VIN, tm=0)
+    if tag != 0:
+        raise RuntimeError(f"the word is tagged with mode {tag}, not normal")
     volts = code / 2 ** 15
     modulator = Modulator(capacitors(whole.ROOT / "analog/integrator.spice"), ota_gain=10 ** (gain_db / 20))
     model_code, _, model_volts = modulator.convert(VIN, OSR)

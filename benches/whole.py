@@ -5,6 +5,8 @@ import pathlib
 import re
 import subprocess
 
+from benches import measure
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
@@ -34,9 +36,9 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-# ngspice drops trtol to 1 when XSPICE devices are present, which doubles the time points of a cycle;
-# xtrtol 3 cuts the cost of a cycle by a quarter, while xtrtol 7 or reltol 2e-4 stalled at the one-shot edges
-CHANNEL_OPTIONS = ".option method=gear reltol=1e-4 xtrtol=3"
+# ngspice drops trtol to 1 when XSPICE devices are present; xtrtol 3 would save a quarter of the time, but it
+# stopped with "timestep too small" at the ENF edge at the slow corner, so the default is kept
+CHANNEL_OPTIONS = ".option method=gear reltol=1e-4"
 BLOCK_OPTIONS = ".option method=gear reltol=1e-4"
 
 
@@ -72,3 +74,43 @@ def channel(vin, osr, tm):
     parameters = {"vin": vin, "osr": osr, "tm1": tm >> 1, "tm0": tm & 1}
     body = "\n".join(inline(level) for level in LEVELS)
     return parameters, body
+
+
+BITS = [f"d{position}" for position in range(16)]
+
+
+def frame(name, vin, tm):
+    """One OSR-128 frame of the whole channel: its word, the word's mode tag, and the supply currents in uA."""
+    parameters, body = channel(vin, osr=0, tm=tm)
+    frame_end = FRAME_START_US + 128 * CYCLE_US
+    word_us = frame_end + CYCLE_US + 6
+    stop_us = frame_end + 2 * CYCLE_US
+    probes = " ".join(f"v({bit})" for bit in BITS)
+    measures = "\n".join(f"meas tran {bit}_v find v({bit}) at={word_us}u" for bit in BITS)
+    control = f"""save {probes} v(drdy) v(dtm1) v(dtm0) i(vdda) i(vdddana) i(vdddctl)
+tran 100n {stop_us}u
+meas tran drdy_v find v(drdy) at={word_us}u
+meas tran dtm1_v find v(dtm1) at={word_us}u
+meas tran dtm0_v find v(dtm0) at={word_us}u
+{measures}
+meas tran ivdda avg i(vdda) from={FRAME_START_US}u to={frame_end}u
+meas tran ishift avg i(vdddana) from={FRAME_START_US}u to={frame_end}u
+meas tran idrive avg i(vdddctl) from={FRAME_START_US}u to={frame_end}u
+let analog_ua = -ivdda * 1e6
+let shifters_ua = -ishift * 1e6
+let drivers_ua = -idrive * 1e6
+echo "analog_ua = $&analog_ua"
+echo "shifters_ua = $&shifters_ua"
+echo "drivers_ua = $&drivers_ua"
+"""
+    printed = run(name, deck(f"whole channel, one OSR-128 frame of {vin} V at tm = {tm}", parameters, body, control),
+                  minutes=110)
+    values = measure.figures(printed, [f"{bit}_v" for bit in BITS] + ["drdy_v", "dtm1_v", "dtm0_v", "analog_ua",
+                                                                       "shifters_ua", "drivers_ua"])
+    vddd = float(environment()["SIGNOFF_VDDD"])
+    if values["drdy_v"] < 0.8 * vddd:
+        raise RuntimeError(f"drdy is low ({values['drdy_v']:.3f} V) when the word is read")
+    code = measure.word([values[f"{bit}_v"] for bit in BITS], vddd)
+    tag = measure.word([values["dtm0_v"], values["dtm1_v"]] + [0.0] * 14, vddd)
+    currents = {part: values[part] for part in ("analog_ua", "shifters_ua", "drivers_ua")}
+    return code, tag, currents

@@ -1,0 +1,31 @@
+"""One OSR-128 frame of +0.75 V by the whole channel in the test mode that signoff sets as tm."""
+
+import os
+import sys
+
+from benches import measure, whole
+
+VIN = 0.75
+
+# shorted inputs read zero, coarse only and fine only read the input
+EXPECTED = {1: 0.0, 2: VIN, 3: VIN}
+
+
+def main():
+    setting = os.environ.get("SIGNOFF_TM", "")
+    tm = int(setting) if setting.isdigit() else None
+    if tm not in EXPECTED:
+        raise RuntimeError(f"tm must be 1, 2 or 3, not {os.environ.get('SIGNOFF_TM')!r}")
+    code, tag, _ = whole.frame("channel", VIN, tm)
+    if tag != tm:
+        raise RuntimeError(f"the word is tagged with mode {tag}, not {tm}")
+    print(f"code = {code}")
+    print(f"mode_error_mv = {measure.error_mv(code / 2 ** 15, EXPECTED[tm]):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as failure:
+        print(f"modes128: {failure}", file=sys.stderr)
+        sys.exit(1)
