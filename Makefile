@@ -11,7 +11,7 @@ deps:
 
 # one whole-channel conversion at the typical corner
 conversion: deps all
-	signoff sim signoff/bitsill.toml conv128 --corner tt
+	$(PYTHON) -m benches.standalone
 
 test: deps all pytest signoff
 
