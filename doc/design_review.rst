@@ -35,7 +35,8 @@ the pending list (signoff/pending).
      - Serious
      - The bit of cycle n is registered at the edge that starts cycle n+1, and the last bit of a frame is counted at the
        next frame's first edge before the accumulators clear. The model carries the same latency.
-     - tests/rtl/tb_frame.sv (directed frames with unequal first and last bits), conv128 against the model
+     - tests/rtl/tb_frame.sv (directed frames with unequal first and last bits), and a controller-only cosimulation
+       (tests/test_cosim.py) whose word equals the model's for the same bits; conv128 against the model (pending)
    * - R4
      - The in-band noise row predicts the loop's noise with a quantizer gain of 4.3, while the one-bit loop runs at an
        effective gain near 8, so the ideal loop reads 4 to 7 dB below the prediction.
@@ -53,14 +54,15 @@ the pending list (signoff/pending).
      - Three test-mode frames in one run would take 27 to 35 minutes against the 30-minute limit of a run.
      - Moderate
      - modes128 runs each test mode as its own run, and the cost of the whole circuit per cycle is measured and kept in
-       the README.
-     - modes128 at tm = 1, 2 and 3; README, simulation cost
+       the README. The measured cost is 34 s a cycle at tt, not 4 to 5 s, so a run needs 93 minutes and the case
+       still holds.
+     - modes128 at tm = 1, 2 and 3 (pending, the runs do not finish); README, simulation cost
    * - R7
      - The switched-capacitor CMFB starts from an arbitrary voltage and needs about 30 cycles to settle, which spoils the
        only frame of a whole-circuit run.
      - Moderate
      - The controller holds the integrators in reset for 32 cycles after rst_n is released.
-     - conv128 and modes128 (warm-up in every run), tests/rtl/tb_frame.sv
+     - tests/rtl/tb_frame.sv (warm-up length); conv128 and modes128 (pending, the runs do not finish)
    * - R8
      - A capacitor-ratio error of 0.55 % already fails the stf row.
      - Moderate
@@ -71,7 +73,8 @@ the pending list (signoff/pending).
      - level_up is weakest at ss, -20 C with VDDD at 1.08 V and VDDA at 3.6 V, which is no locked corner.
      - Moderate
      - The pull-down is sized for at least three times the pull-up current at that point.
-     - level_up crossing run outside CI (not run yet, pending)
+     - a level_up run outside CI at that point gave a pull-down 8.0 times the pull-up (the deck is not kept in the
+       project)
    * - R10
      - The loop overloads in the top few percent of full scale, and at 1.0 V DC the second integrator runs away.
      - Moderate
@@ -82,7 +85,7 @@ the pending list (signoff/pending).
      - d_cosim draws no current, so a transient supply figure misses the controller.
      - Moderate
      - conv128 adds the controller's power from OpenSTA on its synthesized netlist as an estimate and prints the parts.
-     - conv128 (supply_current row)
+     - conv128 (supply_current row, pending)
    * - S1
      - DRDY rises after the next frame has begun, so a hub that switches electrodes on DRDY feeds the first sample of
        the new frame from the old electrode, an error of 2/M of the step (3.9 mV at OSR 512 for 1 V).

@@ -25,7 +25,45 @@ scale is ±1.0 V differential about a 1.0 V common mode.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the run of `signoff run signoff/bitsill.toml` that .ci/run made on a clean clone on
+2026-12-23 (CI_COMMIT). No block is drawn yet, so every circuit figure is simulated on the schematic netlist, with
+the kit's junction areas and estimated wire and plate loads, including the rows whose limit is set on an extracted
+layout. SIGNOFF OPEN is the verdict: every row that is not met stands on signoff/pending with its reason.
+
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| fine_offset, worst of 16 seeds, choppers running | at most 100 uV | 13.6 uV | 13.3 uV | 17.0 uV | schematic (row set on layout) |
+| settling, after a 1.0 V step | at most 50 uV | 3.6e-5 uV | 1.1e-5 uV | 4.1e-5 uV | schematic (row set on layout) |
+| ota_gain | at least 66 dB | 77.1 dB | 76.5 dB | 76.9 dB | schematic |
+| coarse_stability | at least 45 deg | 83.5 | 84.1 | 82.7 | schematic |
+| fine_stability, both chopper states, unloaded and loaded | at least 45 deg | 63.1 | 64.2 | 61.4 | schematic (row set on layout) |
+| ota_stability | at least 45 deg | 89.4 | 89.5 | 89.4 | schematic |
+| ota_cm_stability | at least 45 deg | 84.3 | 84.3 | 84.3 | schematic |
+| bias_startup, worst of a 1 us and a 1 ms ramp | at most 20 us | 0.041 us | 0.046 us | 0.034 us | schematic |
+| fine_noise (stretch), unchopped .noise at 15.6 kHz | at most 20 nV/rtHz | 19.6 | 17.4 | 22.4 (missed) | schematic, estimate |
+| conversion, OSR-128 conversion of +0.75 V | at most 14.6 mV | no figure | no figure | no figure | transistors |
+| model_agreement, the same conversion against the model | at most 9.7 mV | no figure | no figure | no figure | transistors and model |
+| supply_current, analog and logic | at most 1100 uA | no figure | | | transistors, controller estimated |
+| test_modes, worst of tm = 1, 2, 3 | at most 14.6 mV | no figure | | | transistors |
+
+The whole-channel rows have no figure because their runs do not finish in the 30 minutes a run is given (see
+Simulation cost). DEV_RUN The settling figure lies below the simulator's resolution: the fine buffer settles with
+a time constant near 20 ns over 2.9 us, and the step run and its reference run end on the same value. The rows of
+the model (offset, sndr, ntf, stf, levels, inband_noise), of the logic bench, the reset test and the flow have no
+bench yet and stand on the pending list with the fine buffer's layout and the planted faults.
+
+The controller's share of the supply figure is an estimate from OpenSTA's power of the synthesized netlist on the
+typical library, with the activity of the gate-level directed test: 1.45 uA at 1.2 V (make rtl-power). A ten-cycle
+warm-up run of the whole channel at tt drew 746 uA from VDDA.
+
+### Simulation cost
+
+The whole channel has about 640 transistors. One cycle takes about 34 s on one core at tt and over 47 s at slow
+(ngspice 45, gear, reltol 1e-4), because about 2,400 time points a cycle fall on the clock edges and ngspice lowers
+trtol to 1 whenever XSPICE devices are present. A run of one OSR-128 frame with its warm-up is 164 cycles, so it
+needs 93 minutes at tt and over 2 hours at slow, against the plan's 4 to 5 s a cycle and 14 minutes a run. The
+figures were timed on this machine (8 cores) in runs of 7 cycles (tt) and 37 cycles (slow) outside CI. `make
+conversion` therefore takes about an hour and a half.
 
 ## Use
 
@@ -33,7 +71,7 @@ Two commands do all of the set-up on a fresh machine of this kind, from the repo
 
 | Command | What it does |
 |---|---|
-| `make conversion` | builds the controller and runs one whole-channel OSR-128 conversion of +0.75 V at the typical corner, printing its code and its error against the input and the model |
+| `make conversion` | builds the controller and runs one whole-channel OSR-128 conversion of +0.75 V at the typical corner, printing its code and its error against the input and the model (about 93 minutes, see Simulation cost) |
 | `make test` | builds everything, runs pytest, then `signoff run` on each configuration in signoff/ |
 
 The project needs the sign-off command `signoff`, which is installed on these machines and judges every locked row.
