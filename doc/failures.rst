@@ -44,9 +44,9 @@ Cost of a cycle (open)
       73 us (slow, at the ENF edge), 248 us (fast, and every test mode at tt) and 272 us (tt).
    2. xtrtol = 7, reltol = 2e-4, rshunt = 1e12 and itl4 = 100, each with xtrtol = 3, stopped the same way at the
       ENF or ENC edge or during the supply ramp, in runs of up to 300 us.
-   3. The default trtol passes the ENF edges at slow, but stopped at 248 us at tt and fast as well. That edge lies
-      on a whole multiple of the 8 us clock period, where ngspice met two pulse breakpoints 1e-19 s apart, so the
-      bench clock now starts 1.234 ns late.
+   3. The default trtol passes the ENF edges at slow, but stopped at 248 us at tt and fast as well, on a clock
+      edge. With the bench clock started 1.234 ns late, the same run at tt (tm = 1) passed 248 us and stopped at
+      272.001 us, the edge that starts frame 0. The cause of these stops on clock edges is not found yet.
 
    The cost itself has to come down in the cells (fewer clock-edge events in clock_gen and buffer_timing) or in
    the simulation set-up before these rows can be met in CI.
