@@ -26,7 +26,7 @@ scale is ±1.0 V differential about a 1.0 V common mode.
 ## Results
 
 The figures below come from the run of `signoff run signoff/bitsill.toml` that .ci/run made on a clean clone on
-2026-12-23 (CI_COMMIT). No block is drawn yet, so every circuit figure is simulated on the schematic netlist, with
+2026-12-23 on commit 354dd8c, whose leaf cells and their benches are unchanged since. No block is drawn yet, so every circuit figure is simulated on the schematic netlist, with
 the kit's junction areas and estimated wire and plate loads, including the rows whose limit is set on an extracted
 layout. SIGNOFF OPEN is the verdict: every row that is not met stands on signoff/pending with its reason.
 
@@ -47,7 +47,7 @@ layout. SIGNOFF OPEN is the verdict: every row that is not met stands on signoff
 | test_modes, worst of tm = 1, 2, 3 | at most 14.6 mV | no figure | | | transistors |
 
 The whole-channel rows have no figure because their runs do not finish in the 30 minutes a run is given (see
-Simulation cost). DEV_RUN The settling figure lies below the simulator's resolution: the fine buffer settles with
+Simulation cost). The settling figure lies below the simulator's resolution: the fine buffer settles with
 a time constant near 20 ns over 2.9 us, and the step run and its reference run end on the same value. The rows of
 the model (offset, sndr, ntf, stf, levels, inband_noise), of the logic bench, the reset test and the flow have no
 bench yet and stand on the pending list with the fine buffer's layout and the planted faults.
@@ -71,7 +71,7 @@ Two commands do all of the set-up on a fresh machine of this kind, from the repo
 
 | Command | What it does |
 |---|---|
-| `make conversion` | builds the controller and runs one whole-channel OSR-128 conversion of +0.75 V at the typical corner, printing its code and its error against the input and the model (about 93 minutes, see Simulation cost) |
+| `make conversion` | builds the controller and runs one whole-channel OSR-128 conversion of +0.75 V at the typical corner, printing its code and its error against the input and the model (about 93 minutes, and see Simulation cost) |
 | `make test` | builds everything, runs pytest, then `signoff run` on each configuration in signoff/ |
 
 The project needs the sign-off command `signoff`, which is installed on these machines and judges every locked row.
