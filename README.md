@@ -25,10 +25,11 @@ scale is ±1.0 V differential about a 1.0 V common mode.
 
 ## Results
 
-The figures below come from the run of `signoff run signoff/bitsill.toml` that .ci/run made on a clean clone on
-2026-12-23 on commit 354dd8c, whose leaf cells and their benches are unchanged since. No block is drawn yet, so every circuit figure is simulated on the schematic netlist, with
-the kit's junction areas and estimated wire and plate loads, including the rows whose limit is set on an extracted
-layout. SIGNOFF OPEN is the verdict: every row that is not met stands on signoff/pending with its reason.
+The figures below come from the run of `signoff run signoff/bitsill.toml` that .ci/run made on a clean clone of
+commit 354dd8c on 2026-12-23. The leaf cells and their benches are unchanged since. No block is drawn yet, so every
+circuit figure is simulated on the schematic netlist, with the kit's junction areas and estimated wire and plate
+loads, including the rows whose limit is set on an extracted layout. Every row that is not met stands on
+signoff/pending with its reason.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
