@@ -54,8 +54,8 @@ the model (offset, sndr, ntf, stf, levels, inband_noise), of the logic bench, th
 bench yet and stand on the pending list with the fine buffer's layout and the planted faults.
 
 The controller's share of the supply figure is an estimate from OpenSTA's power of the synthesized netlist on the
-typical library, with the activity of the gate-level directed test: 1.45 uA at 1.2 V (make rtl-power). A ten-cycle
-warm-up run of the whole channel at tt drew 746 uA from VDDA.
+typical library, with the activity of the gate-level directed test: 1.45 uA at 1.2 V (make rtl-power). A 13-cycle
+run of the whole channel at tt outside CI, still in the warm-up, drew 746 uA from VDDA between 40 and 104 us.
 
 ### Simulation cost
 
