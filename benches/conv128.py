@@ -2,7 +2,6 @@
 
 import os
 import subprocess
-import sys
 
 from benches import measure, whole
 from model.loop import Modulator
@@ -60,8 +59,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError, OSError) as failure:
-        print(f"conv128: {failure}", file=sys.stderr)
-        sys.exit(1)
+    whole.command("conv128", main)

@@ -1,7 +1,6 @@
 """One OSR-128 frame of +0.75 V by the whole channel in the test mode that signoff sets as tm."""
 
 import os
-import sys
 
 from benches import measure, whole
 
@@ -24,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError, OSError) as failure:
-        print(f"modes128: {failure}", file=sys.stderr)
-        sys.exit(1)
+    whole.command("modes128", main)

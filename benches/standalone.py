@@ -6,7 +6,6 @@ cells and model loading that signoff gives its command benches and then runs con
 
 import os
 import pathlib
-import sys
 
 from benches import conv128, whole
 
@@ -34,8 +33,4 @@ def prepare(folder):
 
 if __name__ == "__main__":
     prepare(whole.ROOT / "build" / "conversion")
-    try:
-        conv128.main()
-    except (RuntimeError, ValueError, OSError) as failure:
-        print(f"conversion: {failure}", file=sys.stderr)
-        sys.exit(1)
+    whole.command("conversion", conv128.main)

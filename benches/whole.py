@@ -4,6 +4,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 from benches import measure
 
@@ -114,3 +115,12 @@ echo "drivers_ua = $&drivers_ua"
     tag = measure.word([values["dtm0_v"], values["dtm1_v"]] + [0.0] * 14, vddd)
     currents = {part: values[part] for part in ("analog_ua", "shifters_ua", "drivers_ua")}
     return code, tag, currents
+
+
+def command(name, main):
+    """Runs a command bench; a failed simulation or measurement exits non-zero with its reason."""
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as failure:
+        print(f"{name}: {failure}", file=sys.stderr)
+        sys.exit(1)
