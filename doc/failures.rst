@@ -46,7 +46,7 @@ Cost of a cycle (open)
       ENF or ENC edge or during the supply ramp, in runs of up to 300 us.
    3. The default trtol passes the ENF edges at slow, but stopped at 248 us at tt and fast as well, on a clock
       edge. With the bench clock started 1.234 ns late, the same run at tt (tm = 1) passed 248 us and stopped at
-      272.001 us, the edge that starts frame 0. In the following CI run the runs stopped at 248.001 us (fast),
+      272.001 us, the edge that starts frame 0. In the CI run of commit 39bd69d the runs stopped at 248.001 us (fast),
       272.001 us (all three test modes) and 288.001 us (tt), and the run at slow reached its 30 minutes. The cause
       of these stops on clock edges is not found yet.
 
