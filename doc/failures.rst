@@ -48,7 +48,8 @@ Cost of a cycle (open)
       edge. With the bench clock started 1.234 ns late, the same run at tt (tm = 1) passed 248 us and stopped at
       272.001 us, the edge that starts frame 0. In the CI run of commit 39bd69d the runs stopped at 248.001 us (fast),
       272.001 us (all three test modes) and 288.001 us (tt), and the run at slow reached its 30 minutes. The cause
-      of these stops on clock edges is not found yet.
+      of these stops on clock edges is not found yet. Giving the 100 nF on VREF a 10 mohm series resistance, or
+      replacing it by 1 nF, did not help (stops at 272.001 and 248.001 us in runs outside CI).
 
    The cost itself has to come down in the cells (fewer clock-edge events in clock_gen and buffer_timing) or in
    the simulation set-up before these rows can be met in CI.

@@ -49,7 +49,7 @@ signoff/pending with its reason.
 
 The whole-channel rows have no figure. In the CI run of commit 39bd69d, the runs at tt and fast and all three
 test-mode runs stopped with "timestep too small" on a clock edge between 248 and 288 us, and the run at slow
-reached its 30 minutes (see Simulation cost). The settling figure lies below the simulator's resolution: the fine buffer settles with
+reached its 30 minutes (see Simulation cost), and the CI run of commit e292d1e stopped at the same edges. The settling figure lies below the simulator's resolution: the fine buffer settles with
 a time constant near 20 ns over 2.9 us, and the step run and its reference run end on the same value. The rows of
 the model (offset, sndr, ntf, stf, levels, inband_noise), of the logic bench, the reset test and the flow have no
 bench yet and stand on the pending list with the fine buffer's layout and the planted faults.
