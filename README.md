@@ -64,8 +64,9 @@ The whole channel has about 640 transistors. One cycle takes about 34 s on one c
 (ngspice 45, gear, reltol 1e-4), because about 2,400 time points a cycle fall on the clock edges and ngspice lowers
 trtol to 1 whenever XSPICE devices are present. A run of one OSR-128 frame with its warm-up is 164 cycles, so it
 needs 93 minutes at tt and over 2 hours at slow, against the plan's 4 to 5 s a cycle and 14 minutes a run. The
-figures were timed on this machine (8 cores) in runs of 7 cycles (tt) and 37 cycles (slow) outside CI. `make
-conversion` therefore takes about an hour and a half.
+figures were timed on this machine (8 cores) in runs of 7 cycles (tt) and 37 cycles (slow) outside CI. Every
+whole-channel run so far, in CI and outside it, stopped with "timestep too small" on a clock edge between 248 and
+288 us or reached its time limit, so none has reached its word yet (doc/failures.rst).
 
 ## Use
 
@@ -73,7 +74,7 @@ Two commands do all of the set-up on a fresh machine of this kind, from the repo
 
 | Command | What it does |
 |---|---|
-| `make conversion` | builds the controller and runs one whole-channel OSR-128 conversion of +0.75 V at the typical corner, printing its code and its error against the input and the model (about 93 minutes, and see Simulation cost) |
+| `make conversion` | builds the controller and runs one whole-channel OSR-128 conversion of +0.75 V at the typical corner, printing its code and its error against the input and the model; it would take about 93 minutes, and the same run in CI stopped on a clock edge at 288 us (see Simulation cost) |
 | `make test` | builds everything, runs pytest, then `signoff run` on each configuration in signoff/ |
 
 The project needs the sign-off command `signoff`, which is installed on these machines and judges every locked row.
