@@ -66,17 +66,15 @@ def test_netlist_counts_are_the_planned_ratios():
     assert (caps.c1, caps.c2, caps.c3, caps.c4, caps.c5) == (9, 80, 45, 18, 100)
 
 
-def test_netlist_reader_refuses_a_lopsided_array(tmp_path):
+# one unit dropped from one side, and one unit of another shape
+@pytest.mark.parametrize("old, new", [
+    ("xc2n80 ", "* xc2n80 "),
+    ("xc2p80 SUMP OUTP cap_cmim w=6.06u", "xc2p80 SUMP OUTP cap_cmim w=6.1u"),
+])
+def test_netlist_reader_refuses_a_broken_array(tmp_path, old, new):
     text = (ROOT / "analog" / "integrator.spice").read_text()
-    lopsided = tmp_path / "integrator.spice"
-    lopsided.write_text(text.replace("xc2n80 ", "* xc2n80 ", 1))
+    broken = tmp_path / "integrator.spice"
+    broken.write_text(text.replace(old, new, 1))
+    assert broken.read_text() != text
     with pytest.raises(ValueError):
-        capacitors(lopsided)
-
-
-def test_netlist_reader_refuses_a_second_shape(tmp_path):
-    text = (ROOT / "analog" / "integrator.spice").read_text()
-    reshaped = tmp_path / "integrator.spice"
-    reshaped.write_text(text.replace("xc2p80 SUMP OUTP cap_cmim w=6.06u", "xc2p80 SUMP OUTP cap_cmim w=6.1u", 1))
-    with pytest.raises(ValueError):
-        capacitors(reshaped)
+        capacitors(broken)
