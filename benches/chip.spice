@@ -18,9 +18,7 @@ vinn inn_src 0 {1.0 - vin / 2}
 rinn inn_src inn 5k
 cinn inn 0 5p
 
-* 125 kHz, high for PH1; with its edges on whole multiples of 8 us every run stopped with "timestep too small"
-* at the edge at 248 us, so the clock starts 1.234 ns late
-vclk clk_src 0 pulse(0 {vddd} 1.234n 5n 5n 3.995u 8u)
+* the 125 kHz clock, vclk into rclk, is written by benches/whole.py up to each run's stop time
 rclk clk_src clk 50
 * released mid-cycle, so the first counted edge is at 16 us
 vrstn rstn_src 0 pwl(0 0 12u 0 12.005u {vddd})

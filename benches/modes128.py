@@ -12,9 +12,13 @@ EXPECTED = {1: 0.0, 2: VIN, 3: VIN}
 
 def main():
     setting = os.environ.get("SIGNOFF_TM", "")
-    tm = int(setting) if setting.isdigit() else None
+    try:
+        tm = float(setting)
+    except ValueError:
+        tm = None
     if tm not in EXPECTED:
         raise RuntimeError(f"tm must be 1, 2 or 3, not {os.environ.get('SIGNOFF_TM')!r}")
+    tm = int(tm)
     code, tag, _ = whole.frame("channel", VIN, tm)
     if tag != tm:
         raise RuntimeError(f"the word is tagged with mode {tag}, not {tm}")

@@ -37,10 +37,38 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-# ngspice drops trtol to 1 when XSPICE devices are present; xtrtol 3 would save a quarter of the time, but it
-# stopped with "timestep too small" at the ENF edge at the slow corner, so the default is kept
-CHANNEL_OPTIONS = ".option method=gear reltol=1e-4"
+# KLU, because the Sparse ordering made 23,515 fill-ins at slow against 4,171 at tt
+CHANNEL_OPTIONS = ".option method=gear reltol=1e-4 klu"
 BLOCK_OPTIONS = ".option method=gear reltol=1e-4"
+
+# ngspice drops trtol to 1 when XSPICE devices are present; it is raised to 3 once the supplies and the bias
+# have settled, in the quiet middle of a PH2, which cuts the iterations by about a quarter
+SETTLED_US = 30
+MAX_STEP = "20n"
+
+# the bench limit in signoff/bitsill.toml is a few minutes longer
+RUN_MINUTES = 100
+
+
+def clock(stop_us):
+    """The 125 kHz clock source, high in the first half of each period, as a PWL with every corner listed.
+
+    A periodic pulse source loses its breakpoint at some edges (248 us is the first), and the run then dies with
+    "timestep too small" on that edge, so the corners are written out up to the run's stop time.
+    """
+    corners = []
+    for period in range(int(stop_us // CYCLE_US) + 2):
+        start = period * CYCLE_US
+        corners += [f"{start}u 0", f"{start + 0.005:.3f}u {{vddd}}", f"{start + 4}u {{vddd}}",
+                    f"{start + 4.005:.3f}u 0"]
+    lines = [" ".join(corners[index:index + 8]) for index in range(0, len(corners), 8)]
+    return "vclk clk_src 0 pwl(\n+ " + "\n+ ".join(lines) + ")"
+
+
+def transient(stop_us):
+    """Control lines of a whole-channel transient to stop_us, with trtol raised after start-up."""
+    return "\n".join([f"stop when time > {SETTLED_US}u", f"tran 100n {stop_us}u 0 {MAX_STEP}",
+                      "set xtrtol=3", "delete all", "resume"])
 
 
 def deck(title, parameters, body, control, options=CHANNEL_OPTIONS):
@@ -70,10 +98,10 @@ def run(name, text, minutes):
     return result.stdout
 
 
-def channel(vin, osr, tm):
-    """The whole-channel body for one input, OSR and test mode."""
+def channel(vin, osr, tm, stop_us):
+    """The whole-channel body for one input, OSR and test mode, clocked up to stop_us."""
     parameters = {"vin": vin, "osr": osr, "tm1": tm >> 1, "tm0": tm & 1}
-    body = "\n".join(inline(level) for level in LEVELS)
+    body = "\n".join(inline(level) for level in LEVELS) + "\n" + clock(stop_us)
     return parameters, body
 
 
@@ -82,14 +110,14 @@ BITS = [f"d{position}" for position in range(16)]
 
 def frame(name, vin, tm):
     """One OSR-128 frame of the whole channel: its word, the word's mode tag, and the supply currents in uA."""
-    parameters, body = channel(vin, osr=0, tm=tm)
     frame_end = FRAME_START_US + 128 * CYCLE_US
     word_us = frame_end + CYCLE_US + 6
     stop_us = frame_end + 2 * CYCLE_US
+    parameters, body = channel(vin, osr=0, tm=tm, stop_us=stop_us)
     probes = " ".join(f"v({bit})" for bit in BITS)
     measures = "\n".join(f"meas tran {bit}_v find v({bit}) at={word_us}u" for bit in BITS)
     control = f"""save {probes} v(drdy) v(dtm1) v(dtm0) i(vdda) i(vdddana) i(vdddctl)
-tran 100n {stop_us}u
+{transient(stop_us)}
 meas tran drdy_v find v(drdy) at={word_us}u
 meas tran dtm1_v find v(dtm1) at={word_us}u
 meas tran dtm0_v find v(dtm0) at={word_us}u
@@ -105,7 +133,7 @@ echo "shifters_ua = $&shifters_ua"
 echo "drivers_ua = $&drivers_ua"
 """
     printed = run(name, deck(f"whole channel, one OSR-128 frame of {vin} V at tm = {tm}", parameters, body, control),
-                  minutes=110)
+                  minutes=RUN_MINUTES)
     values = measure.figures(printed, [f"{bit}_v" for bit in BITS] + ["drdy_v", "dtm1_v", "dtm0_v", "analog_ua",
                                                                        "shifters_ua", "drivers_ua"])
     vddd = float(environment()["SIGNOFF_VDDD"])

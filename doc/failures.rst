@@ -33,26 +33,40 @@ No operating point for the whole channel
    comparator and clock_gen have more than one stable state. The bench now ramps VDDA, VDDD and VREF from zero in
    2 us, which is also the power-up that the 32-cycle warm-up is there for.
 
-Cost of a cycle (open)
-   A whole-channel cycle takes 34 s on one core at tt and over 47 s at slow, against 4 to 5 s in the plan, so a
-   164-cycle run of one OSR-128 frame needs 93 minutes at tt and over two hours at slow. About 2,400 time points a
-   cycle fall on the clock edges (900 in the 80 ns after CLK rises, 1,100 after it falls), and ngspice lowers trtol
-   to 1 whenever XSPICE devices are present, which doubles them. The whole-channel rows (conversion,
-   model_agreement, supply_current, test_modes) stay pending without a figure. The attempts so far:
+Whole-channel runs stopping on clock edges
+   Every whole-channel run stopped with "timestep too small ... cause unrecorded" on a CLK rising edge between 248
+   and 288 us (tt, fast and all three test modes, in the CI runs of commits 39bd69d and e292d1e). The cause is the
+   bench clock, not a cell. The pulse source wraps its period as time - PER * floor(time / PER), and where the
+   accepted time lands one ulp below n * PER + TD, floor() returns n - 1 and the source asks for a breakpoint that
+   the breakpoint table drops as equal to the present time. Replaying that arithmetic for the 8 us clock marks no
+   edge below 244 us and then the rising edges at 248, 272, 288, 312 us and on, which are the edges where the runs
+   stopped, with or without the 1.234 ns delay. The whole-channel clock is now a PWL that lists every corner of
+   every period up to the run's stop time (benches/whole.py), and tests/test_clock.py checks its edges. The same
+   replay marks no edge in the 192 us of fine_offset (64 us period). The hand-run design decks
+   benches/ctrl_cosim.sp (360 us) and benches/modulator_dc.sp (512 us) still use 8 us pulse sources past 244 us and
+   are exposed to the same stop. No signoff bench or test runs them.
 
-   1. xtrtol = 3 cut the cost to about 28 s a cycle at tt, but a CI run stopped with "timestep too small" at
-      73 us (slow, at the ENF edge), 248 us (fast, and every test mode at tt) and 272 us (tt).
-   2. xtrtol = 7, reltol = 2e-4, rshunt = 1e12 and itl4 = 100, each with xtrtol = 3, stopped the same way at the
-      ENF or ENC edge or during the supply ramp, in runs of up to 300 us.
-   3. The default trtol passes the ENF edges at slow, but stopped at 248 us at tt and fast as well, on a clock
-      edge. With the bench clock started 1.234 ns late, the same run at tt (tm = 1) passed 248 us and stopped at
-      272.001 us, the edge that starts frame 0. In the CI run of commit 39bd69d the runs stopped at 248.001 us (fast),
-      272.001 us (all three test modes) and 288.001 us (tt), and the run at slow reached its 30 minutes. The cause
-      of these stops on clock edges is not found yet. Giving the 100 nF on VREF a 10 mohm series resistance, or
-      replacing it by 1 nF, did not help (stops at 272.001 and 248.001 us in runs outside CI).
+Cost of a cycle
+   A whole-channel cycle took 34 s on one core at tt and over 47 s at slow, against 4 to 5 s in the plan. Each
+   switching event costs 70 to 125 accepted points at steps of 1 to 10 ps, whatever its edge rate, and ngspice
+   lowers trtol to 1 whenever XSPICE devices are present. Time points in one cycle at tt (7-cycle runs outside CI,
+   8 us from 40 us): 1,984 with a 20 ns maximum step and trtol 3, of which about 620 follow the CLK rise, 770 follow
+   the CLK fall, 230 fall on the ENF and ENC edges of buffer_timing and 400 are the 20 ns steps of the quiet phases.
+   The set-up now used in the whole-channel decks:
 
-   The cost itself has to come down in the cells (fewer clock-edge events in clock_gen and buffer_timing) or in
-   the simulation set-up before these rows can be met in CI.
+   1. KLU (``.option klu``), because the Sparse ordering made 23,515 fill-ins at slow against 4,171 at tt.
+   2. ``set xtrtol=3`` from 30 us, in the quiet middle of a PH2, after the supplies and the bias have settled.
+   3. A 20 ns maximum step.
+
+   Two further attempts, each a 7-cycle run at tt, slow and fast outside CI:
+
+   - trtol 7 with a 200 ns maximum step cut the points after start-up to 1,233 at fast and 1,432 at slow, but at tt
+     the run stopped with "timestep too small" at 32.9 us, where the fine ramp of buffer_timing reaches its
+     threshold inverter. trtol 7 with the 20 ns step passed 56 us at tt. A reltol of 1e-3 stopped at 16.03 us.
+   - Schmitt triggers in place of the ramp threshold inverters of buffer_timing and of the four delay-node
+     inverters of clock_gen, with trtol 7, stopped every run, at 32.03, 40.04 and 48.04 us (PH1 rising), 44.02 us
+     (PH1D falling) and 49.47 us (ENF), and had more points a cycle (1,518 to 1,807) than the plain inverters.
+     The cells were returned to their inverters.
 
 input buffers
 -------------

@@ -25,6 +25,7 @@ def test_cosimulated_controller_gives_the_model_word(tmp_path):
     body = re.sub(r"^xchip .*$", f"vbs bs 0 {PATTERN}", body, flags=re.MULTILINE)
     body = re.sub(r"^\.ic .*$", "", body, flags=re.MULTILINE)
     word_us = whole.FRAME_START_US + 129 * whole.CYCLE_US + 6
+    body += "\n" + whole.clock(word_us + 2)
     probes = "\n".join(f"meas tran {bit}_v find v({bit}) at={word_us}u" for bit in whole.BITS)
     deck = "\n".join(["controller alone in the channel's test environment",
                       f".include {tmp_path / 'header.spice'}", ".param vin=0.75 osr=0 tm1=0 tm0=0", body,
@@ -38,6 +39,6 @@ def test_cosimulated_controller_gives_the_model_word(tmp_path):
     assert values["drdy_v"] > 1.0
     code = measure.word([values[f"{bit}_v"] for bit in whole.BITS], 1.2)
 
-    # y[n] is sampled at the frame's edge n+1, 1.234 ns after the whole microsecond
+    # y[n] is sampled at the frame's edge n+1
     bits = [bit_at(whole.FRAME_START_US + whole.CYCLE_US * (n + 1)) for n in range(128)]
     assert code == decimator.word(bits, 128)[0]
