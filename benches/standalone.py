@@ -1,7 +1,6 @@
 """The whole-channel conversion at the typical corner without signoff, for `make conversion`.
 
-A signoff run gives the channel 30 minutes, less than the conversion needs, so this sets up the same header,
-cells and model loading that signoff gives its command benches and then runs conv128.
+This sets up the header, cells and model loading that signoff gives its command benches and then runs conv128.
 """
 
 import os
