@@ -2,7 +2,7 @@ Design review
 =============
 
 The architecture was reviewed before any circuit was designed, by reading and hand calculation against the specification
-and its locked limits. A second review of the plan added the cases S1 and S2. The table keeps each failing case with its
+and its locked limits. A second review of the plan added the cases S1 and S2, and a review of the first cut added C1 to C3. The table keeps each failing case with its
 severity, the fix taken and the run or test that covers it. Where the covering part is not built yet, the case stands on
 the pending list (signoff/pending).
 
@@ -36,7 +36,7 @@ the pending list (signoff/pending).
      - The bit of cycle n is registered at the edge that starts cycle n+1, and the last bit of a frame is counted at the
        next frame's first edge before the accumulators clear. The model carries the same latency.
      - tests/rtl/tb_frame.sv (directed frames with unequal first and last bits), and a controller-only cosimulation
-       (tests/test_cosim.py) whose word equals the model's for the same bits; conv128 against the model (pending)
+       (tests/test_cosim.py) whose word equals the model's for the same bits; conv128 against the model
    * - R4
      - The in-band noise row predicts the loop's noise with a quantizer gain of 4.3, while the one-bit loop runs at an
        effective gain near 8, so the ideal loop reads 4 to 7 dB below the prediction.
@@ -54,15 +54,15 @@ the pending list (signoff/pending).
      - Three test-mode frames in one run would take 27 to 35 minutes against the 30-minute limit of a run.
      - Moderate
      - modes128 runs each test mode as its own run, and the cost of the whole circuit per cycle is measured and kept in
-       the README. The measured cost is 34 s a cycle at tt, not 4 to 5 s, so a run needs 93 minutes and the case
-       still holds.
-     - modes128 at tm = 1, 2 and 3 (pending, the runs do not finish); README, simulation cost
+       the README. A cycle costs about 24 s, not 4 to 5 s, so each run needs about 65 minutes and the runs go side by
+       side with a 105-minute bench limit.
+     - modes128 at tm = 1, 2 and 3 as three runs; README, simulation cost
    * - R7
      - The switched-capacitor CMFB starts from an arbitrary voltage and needs about 30 cycles to settle, which spoils the
        only frame of a whole-circuit run.
      - Moderate
      - The controller holds the integrators in reset for 32 cycles after rst_n is released.
-     - tests/rtl/tb_frame.sv (warm-up length); conv128 and modes128 (pending, the runs do not finish)
+     - tests/rtl/tb_frame.sv (warm-up length); conv128 and modes128
    * - R8
      - A capacitor-ratio error of 0.55 % already fails the stf row.
      - Moderate
@@ -85,7 +85,7 @@ the pending list (signoff/pending).
      - d_cosim draws no current, so a transient supply figure misses the controller.
      - Moderate
      - conv128 adds the controller's power from OpenSTA on its synthesized netlist as an estimate and prints the parts.
-     - conv128 (supply_current row, pending)
+     - conv128 (supply_current row)
    * - S1
      - DRDY rises after the next frame has begun, so a hub that switches electrodes on DRDY feeds the first sample of
        the new frame from the old electrode, an error of 2/M of the step (3.9 mV at OSR 512 for 1 V).
@@ -100,3 +100,22 @@ the pending list (signoff/pending).
      - Moderate
      - The controller outputs the TM and OSR of each word's frame (DTM, DOSR), updated together with DOUT.
      - tests/rtl/tb_frame.sv (TM and OSR changed on DRDY), modes128 (the word's tag must equal tm)
+   * - C1
+     - Every whole-channel run stopped with "timestep too small" on a CLK rising edge between 248 and 288 us. The
+       bench's pulse source loses its breakpoint at those edges, because its period wrap rounds one period short.
+     - Serious
+     - The whole-channel clock is a PWL that lists every corner of every period up to the stop time.
+     - tests/test_clock.py; conv128 at tt, slow and fast and modes128 at tm = 1, 2 and 3 run to their words
+   * - C2
+     - At the slow corner the Sparse solver's ordering made 23,515 fill-ins against 4,171 at tt, so a cycle took
+       90 s, and a whole-channel cycle cost 34 s at tt against the plan's 4 to 5 s.
+     - Moderate
+     - The whole-channel decks use KLU and raise trtol to 3 after the first 30 us. The cells were left as they are,
+       because Schmitt-trigger thresholds in clock_gen and buffer_timing stopped every loosened run.
+     - conv128 and modes128 in CI (run time in the README)
+   * - C3
+     - The controller's power estimate read a one-line garbage activity file, annotated no pin and still printed a
+       current.
+     - Moderate
+     - rtl/power.tcl exits with an error unless the activity file annotates every pin.
+     - tests/test_power.py (a garbled file and one of a foreign scope must fail)

@@ -58,6 +58,9 @@ Cost of a cycle
    2. ``set xtrtol=3`` from 30 us, in the quiet middle of a PH2, after the supplies and the bias have settled.
    3. A 20 ns maximum step.
 
+   With it, conv128 at tt, slow and fast and modes128 at tm = 1, 2 and 3 each ran its 164 cycles to the word in 62
+   to 67 minutes, side by side on 8 cores (signoff sim on commit 6081b2a), about 24 s a cycle.
+
    Two further attempts, each a 7-cycle run at tt, slow and fast outside CI:
 
    - trtol 7 with a 200 ns maximum step cut the points after start-up to 1,233 at fast and 1,432 at slow, but at tt
@@ -67,6 +70,9 @@ Cost of a cycle
      inverters of clock_gen, with trtol 7, stopped every run, at 32.03, 40.04 and 48.04 us (PH1 rising), 44.02 us
      (PH1D falling) and 49.47 us (ENF), and had more points a cycle (1,518 to 1,807) than the plain inverters.
      The cells were returned to their inverters.
+   - trtol 3 with a 200 ns maximum step passed 96 us at tt, slow and fast with 1,573 to 1,651 points a cycle, about
+     18 % fewer than with the 20 ns step, but has not run a whole conversion. trtol 5 with the 200 ns step stopped at
+     80.9 us at tt ("trouble with node vref", 0.9 us after a CLK rise).
 
 input buffers
 -------------

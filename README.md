@@ -25,11 +25,12 @@ scale is ±1.0 V differential about a 1.0 V common mode.
 
 ## Results
 
-The figures below come from the run of `signoff run signoff/bitsill.toml` that .ci/run made on a clean clone of
-commit 354dd8c on 2026-12-23. The leaf cells and their benches are unchanged since. No block is drawn yet, so every
-circuit figure is simulated on the schematic netlist, with the kit's junction areas and estimated wire and plate
-loads, including the rows whose limit is set on an extracted layout. Every row that is not met stands on
-signoff/pending with its reason.
+The leaf-cell figures below come from the run of `signoff run signoff/bitsill.toml` that .ci/run made on a clean
+clone of commit 354dd8c on 2026-12-23, and the leaf cells and their benches are unchanged since. The whole-channel
+figures come from `signoff sim signoff/bitsill.toml conv128 --corner CORNER` and `signoff sim ... modes128 --corner
+tt --at tm=N`, one run folder each, on commit 6081b2a. No block is drawn yet, so every circuit figure is simulated on
+the schematic netlist, with the kit's junction areas and estimated wire and plate loads, including the rows whose
+limit is set on an extracted layout. Every row that is not met stands on signoff/pending with its reason.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -42,31 +43,34 @@ signoff/pending with its reason.
 | ota_cm_stability | at least 45 deg | 84.3 | 84.3 | 84.3 | schematic |
 | bias_startup, worst of a 1 us and a 1 ms ramp | at most 20 us | 0.041 us | 0.046 us | 0.034 us | schematic |
 | fine_noise (stretch), unchopped .noise at 15.6 kHz | at most 20 nV/rtHz | 19.6 | 17.4 | 22.4 (missed) | schematic, estimate |
-| conversion, OSR-128 conversion of +0.75 V | at most 14.6 mV | no figure | no figure | no figure | transistors |
-| model_agreement, the same conversion against the model | at most 9.7 mV | no figure | no figure | no figure | transistors and model |
-| supply_current, analog and logic | at most 1100 uA | no figure | | | transistors, controller estimated |
-| test_modes, worst of tm = 1, 2, 3 | at most 14.6 mV | no figure | | | transistors |
+| conversion, OSR-128 conversion of +0.75 V | at most 14.6 mV | 0.27 mV | 0.21 mV | 0.52 mV | transistors |
+| model_agreement, the same conversion against the model | at most 9.7 mV | 0.49 mV | 0.00 mV | 0.73 mV | transistors and model |
+| supply_current, analog and logic | at most 1100 uA | 747.4 uA | | | transistors, controller estimated |
+| test_modes, worst of tm = 1, 2, 3 | at most 14.6 mV | 0.27 mV | | | transistors |
 
-The whole-channel rows have no figure. In the CI run of commit 39bd69d, the runs at tt and fast and all three
-test-mode runs stopped with "timestep too small" on a clock edge between 248 and 288 us, and the run at slow
-reached its 30 minutes (see Simulation cost), and the CI run of commit e292d1e stopped at the same edges. The settling figure lies below the simulator's resolution: the fine buffer settles with
-a time constant near 20 ns over 2.9 us, and the step run and its reference run end on the same value. The rows of
-the model (offset, sndr, ntf, stf, levels, inband_noise), of the logic bench, the reset test and the flow have no
-bench yet and stand on the pending list with the fine buffer's layout and the planted faults.
+The conversion of +0.75 V should read 24576. The channel read 24585 at tt, 24569 at slow and 24593 at fast, and the
+model, with the OTA gain of ota_gain at the same corner, read 24569 at every corner. In the test modes the shorted
+inputs read 0 (tm = 1), and coarse only and fine only both read 24585 (tm = 2 and 3). The settling figure lies below
+the simulator's resolution: the fine buffer settles with a time constant near 20 ns over 2.9 us, and the step run and
+its reference run end on the same value. The rows of the model (offset, sndr, ntf, stf, levels, inband_noise), of the
+logic bench, the reset test and the flow have no bench yet and stand on the pending list with the fine buffer's
+layout and the planted faults.
 
-The controller's share of the supply figure is an estimate from OpenSTA's power of the synthesized netlist on the
-typical library, with the activity of the gate-level directed test: 1.45 uA at 1.2 V (make rtl-power). A 13-cycle
-run of the whole channel at tt outside CI, still in the warm-up, drew 746 uA from VDDA between 40 and 104 us.
+The supply figure at tt is 746.0 uA from VDDA and 0.005 uA from the level shifters' and drivers' VDDD, averaged over
+the frame, and 1.45 uA for the controller. The controller's share is an estimate from OpenSTA's power of the
+synthesized netlist on the typical library, with the activity of the gate-level directed test (make rtl-power).
 
 ### Simulation cost
 
-The whole channel has about 640 transistors. One cycle takes about 34 s on one core at tt and over 47 s at slow
-(ngspice 45, gear, reltol 1e-4), because about 2,400 time points a cycle fall on the clock edges and ngspice lowers
-trtol to 1 whenever XSPICE devices are present. A run of one OSR-128 frame with its warm-up is 164 cycles, so it
-needs 93 minutes at tt and over 2 hours at slow, against the plan's 4 to 5 s a cycle and 14 minutes a run. The
-figures were timed on this machine (8 cores) in runs of 7 cycles (tt) and 37 cycles (slow) outside CI. Every
-whole-channel run so far, in CI and outside it, stopped with "timestep too small" on a clock edge between 248 and
-288 us or reached its time limit, so none has reached its word yet (doc/failures.rst).
+The whole channel has about 640 transistors, and ngspice spends most of a run evaluating them (93 of 113 s in a
+3-cycle run). A run of one OSR-128 frame with its warm-up is 164 cycles (1312 us). With KLU, trtol raised to 3
+after 30 us and a 20 ns maximum step (doc/failures.rst), each of the six whole-channel runs above took 62 to 67
+minutes with all six side by side on this machine's 8 cores, about 24 s a cycle: conv128 66.6 minutes at tt, 67.2
+at slow and 64.4 at fast, modes128 62 to 66 minutes. The plan assumed 4 to 5 s a cycle. In 7-cycle runs outside CI
+a cycle after start-up had 1,986 accepted time points at tt, most of them on the clock edges, and the first 30 us
+cost about as much as six later cycles. CI runs these six side by side with the other benches, so its time follows
+the longest of them; the benches allow 105 minutes each. A machine with 2 cores would run them three at a time,
+which does not fit CI's 120 minutes.
 
 ## Use
 
@@ -74,7 +78,7 @@ Two commands do all of the set-up on a fresh machine of this kind, from the repo
 
 | Command | What it does |
 |---|---|
-| `make conversion` | builds the controller and runs one whole-channel OSR-128 conversion of +0.75 V at the typical corner, printing its code and its error against the input and the model; it would take about 93 minutes, and the same run in CI stopped on a clock edge at 288 us (see Simulation cost) |
+| `make conversion` | builds the controller and runs one whole-channel OSR-128 conversion of +0.75 V at the typical corner, printing its code and its error against the input and the model, in about an hour on one core |
 | `make test` | builds everything, runs pytest, then `signoff run` on each configuration in signoff/ |
 
 The project needs the sign-off command `signoff`, which is installed on these machines and judges every locked row.
