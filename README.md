@@ -25,12 +25,11 @@ scale is ±1.0 V differential about a 1.0 V common mode.
 
 ## Results
 
-The leaf-cell figures below come from the run of `signoff run signoff/bitsill.toml` that .ci/run made on a clean
-clone of commit 354dd8c on 2026-12-23, and the leaf cells and their benches are unchanged since. The whole-channel
-figures come from `signoff sim signoff/bitsill.toml conv128 --corner CORNER` and `signoff sim ... modes128 --corner
-tt --at tm=N`, one run folder each, on commit 6081b2a. No block is drawn yet, so every circuit figure is simulated on
-the schematic netlist, with the kit's junction areas and estimated wire and plate loads, including the rows whose
-limit is set on an extracted layout. Every row that is not met stands on signoff/pending with its reason.
+The figures below come from the run of `signoff run signoff/bitsill.toml` that .ci/run made on a clean clone of
+commit bb47629 on 2026-12-23, with an empty HOME. It ended in SIGNOFF OPEN with exit 0 after 4606 s (77 minutes) in
+all, on this machine's 8 cores. No block is drawn yet, so every circuit figure is simulated on the schematic netlist,
+with the kit's junction areas and estimated wire and plate loads, including the rows whose limit is set on an
+extracted layout. Every row that is not met stands on signoff/pending with its reason.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -64,9 +63,10 @@ synthesized netlist on the typical library, with the activity of the gate-level 
 
 The whole channel has about 640 transistors, and ngspice spends most of a run evaluating them (93 of 113 s in a
 3-cycle run). A run of one OSR-128 frame with its warm-up is 164 cycles (1312 us). With KLU, trtol raised to 3
-after 30 us and a 20 ns maximum step (doc/failures.rst), each of the six whole-channel runs above took 62 to 67
-minutes with all six side by side on this machine's 8 cores, about 24 s a cycle: conv128 66.6 minutes at tt, 67.2
-at slow and 64.4 at fast, modes128 62 to 66 minutes. The plan assumed 4 to 5 s a cycle. In 7-cycle runs outside CI
+after 30 us and a 20 ns maximum step (doc/failures.rst), the six whole-channel runs of that CI run took 70 to 76
+minutes each, side by side with the other benches: conv128 75.4 minutes at tt, 75.8 at slow and 71.8 at fast,
+modes128 70.4 to 75.2 minutes, about 27 s a cycle. Alone beside each other (signoff sim on commit 6081b2a) the same
+runs took 62 to 67 minutes. The plan assumed 4 to 5 s a cycle. In 7-cycle runs outside CI
 a cycle after start-up had 1,986 accepted time points at tt, most of them on the clock edges, and the first 30 us
 cost about as much as six later cycles. CI runs these six side by side with the other benches, so its time follows
 the longest of them; the benches allow 105 minutes each. A machine with 2 cores would run them three at a time,
