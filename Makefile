@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps conversion test pytest signoff clean
+.PHONY: all deps conversion dead-paths test pytest signoff clean
 all: rtl-cosim rtl-synth rtl-power
 
 include $(wildcard mk/*.mk)
@@ -12,6 +12,10 @@ deps:
 # one whole-channel conversion at the typical corner
 conversion: deps all
 	$(PYTHON) -m benches.standalone
+
+# modes128 at tt with a dead coarse path and with a dead fine path, on patched copies; writes doc/test_modes.rst
+dead-paths: deps all
+	$(PYTHON) -m benches.dead_paths
 
 test: deps all pytest signoff
 

@@ -9,6 +9,10 @@ VIN = 0.75
 # shorted inputs read zero, coarse only and fine only read the input
 EXPECTED = {1: 0.0, 2: VIN, 3: VIN}
 
+# with both buffers healthy modes 10 and 11 give the same word, so each run names the path it reads
+READS = {1: "the shorted input through both buffers", 2: "the coarse buffer alone (TM 10)",
+         3: "the fine buffer alone (TM 11)"}
+
 
 def main():
     setting = os.environ.get("SIGNOFF_TM", "")
@@ -22,6 +26,7 @@ def main():
     code, tag, _ = whole.frame("channel", VIN, tm)
     if tag != tm:
         raise RuntimeError(f"the word is tagged with mode {tag}, not {tm}")
+    print(f"mode {tm} reads {READS[tm]}")
     print(f"code = {code}")
     print(f"mode_error_mv = {measure.error_mv(code / 2 ** 15, EXPECTED[tm]):.4f}")
 
