@@ -12,8 +12,10 @@ vvdddsense vddd_sense 0 {vddd}
 ibias IB 0 pwl(0 0 1u 10u)
 xcib IB 0 cparasitic c=100f
 
-* clock rising at 0, reset released in the middle of the third high phase
-vclk clk_src 0 pulse(0 {vddd} 0 5n 5n 3.995u 8u)
+* clock rising at 0 and the comparator stand-in, from benches/pulses.py
+.include $ROOT/benches/pulses/ctrl_cosim.inc
+
+* reset released in the middle of the third high phase
 rclk clk_src clk 50
 vrstn rstn_src 0 pwl(0 0 18u 0 18.005u {vddd})
 rrstn rstn_src rst_n 50
@@ -25,7 +27,6 @@ vtm0 tm0_src 0 0
 rtm0 tm0_src tm0 50
 
 * comparator stand-in at VDDA level, a 3-cycle pattern changing at clk falling, into level_down
-vq q_src 0 pulse(0 {vdd} 4u 5n 5n 15.995u 24u)
 rq q_src q 50
 xdown VDDA vddd_ana 0 q bs level_down
 

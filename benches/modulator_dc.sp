@@ -24,14 +24,7 @@ cinn SAMPN 0 5p
 
 * phases: PH1 0 to 4 us of each 8 us cycle, delayed phases 20 ns late,
 * about 20 ns between PH1D falling and PH2 rising and between PH2D falling and PH1 rising
-vph1 PH1S 0 pulse({vdd} 0 4u 5n 5n 3.99u 8u)
-vph1b PH1BS 0 pulse(0 {vdd} 4u 5n 5n 3.99u 8u)
-vph1d PH1DS 0 pulse({vdd} 0 4.02u 5n 5n 3.99u 8u)
-vph1db PH1DBS 0 pulse(0 {vdd} 4.02u 5n 5n 3.99u 8u)
-vph2 PH2S 0 pulse(0 {vdd} 4.04u 5n 5n 3.9u 8u)
-vph2b PH2BS 0 pulse({vdd} 0 4.04u 5n 5n 3.9u 8u)
-vph2d PH2DS 0 pulse(0 {vdd} 4.06u 5n 5n 3.9u 8u)
-vph2db PH2DBS 0 pulse({vdd} 0 4.06u 5n 5n 3.9u 8u)
+.include $ROOT/benches/pulses/modulator_dc.inc
 rph1 PH1S PH1 50
 rph1b PH1BS PH1B 50
 rph1d PH1DS PH1D 50
@@ -42,7 +35,6 @@ rph2d PH2DS PH2D 50
 rph2db PH2DBS PH2DB 50
 
 * LATCH is the inverse of CLK: the comparator decides on its rising edge at CLK falling
-vlatch LATCHS 0 pulse(0 {vdd} 4u 5n 5n 3.99u 8u)
 rlatch LATCHS LATCH 50
 
 * reset through PH1 of cycle 0 only

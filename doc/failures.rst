@@ -42,9 +42,11 @@ Whole-channel runs stopping on clock edges
    edge below 244 us and then the rising edges at 248, 272, 288, 312 us and on, which are the edges where the runs
    stopped, with or without the 1.234 ns delay. The whole-channel clock is now a PWL that lists every corner of
    every period up to the run's stop time (benches/whole.py), and tests/test_clock.py checks its edges. The same
-   replay marks no edge in the 192 us of fine_offset (64 us period). The hand-run design decks
-   benches/ctrl_cosim.sp (360 us) and benches/modulator_dc.sp (512 us) still use 8 us pulse sources past 244 us and
-   are exposed to the same stop. No signoff bench or test runs them.
+   replay marks no edge in the 192 us of fine_offset (64 us period), and settle ends at 8.1 us. The hand-run design
+   decks benches/ctrl_cosim.sp (360 us) and benches/modulator_dc.sp (512 us) used 8 us pulse sources past 244 us,
+   so they now include PWL sources that benches/pulses.py writes with every corner listed. A short deck of those
+   sources alone gave the same edges as the pulses they replace (CLK's 45th rise at 352 us, LATCH's 64th at 508 us).
+   The two decks themselves were not run again, and no signoff bench or test runs them.
 
 Cost of a cycle
    A whole-channel cycle took 34 s on one core at tt and over 47 s at slow, against 4 to 5 s in the plan. Each
