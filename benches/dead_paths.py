@@ -65,7 +65,7 @@ def revision():
     return f"{name} with uncommitted changes" if changed.stdout.strip() else name
 
 
-def document(runs):
+def document(runs, commit):
     rows = []
     for run in runs:
         if "failed" in run:
@@ -95,7 +95,7 @@ from tests/cases/dead_paths to each copy, and runs modes128 at the tt corner wit
 The dead coarse path holds the coarse enable switch of input_leg open, and the dead fine path holds
 the fine enable switch open. The input is +0.75 V, so the healthy word is near 24576, and a mode
 reads right within the test_modes limit of {LIMIT_MV} mV. The table below was made on commit
-{revision()}.
+{commit}.
 
 .. list-table::
    :header-rows: 1
@@ -113,11 +113,12 @@ reads right within the test_modes limit of {LIMIT_MV} mV. The table below was ma
 
 
 def main():
+    commit = revision()
     cases = [(path, tm) for path in PATCHES for tm in READS]
     workers = int(os.environ.get("DEAD_PATH_JOBS", len(cases)))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         runs = list(pool.map(lambda case: simulate(*case), cases))
-    document(runs)
+    document(runs, commit)
     for run in runs:
         print(f"dead {run['path']} path, tm = {run['tm']}: {verdict(run)}")
     expected = all(verdict(run).endswith("as expected") for run in runs)
