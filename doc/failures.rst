@@ -127,6 +127,14 @@ ota_gain bench without an operating point
 Comparator stuck on its last decision
    The NAND latch loaded the two latch nodes unequally, by state. Equal buffer inverters and a NOR latch fixed it.
 
+OTA offset over its budget
+   ota_offset at tt with seeds 1 to 30 (make mismatch, doc/mismatch.rst) gave a sigma of 1.69 mV and 3.80 mV at the
+   worst seed, against 0.8 mV planned for int1 with its switches. The int1 OTA's offset reaches the converter's input
+   at full size, so on its own it would break the specification's 3 mV at the worst of 30 seeds. A hand estimate
+   with equal matching constants gives the 40u/1u input pair and the folding sinks similar shares, because the
+   sinks carry 50 uA at about 0.2 V of overdrive and so have about 1.7 times the pair's gm. The split has not been
+   simulated, and the OTA is not changed here. A larger pair and sinks at a higher overdrive are the likely fix.
+
 logic
 -----
 

@@ -80,6 +80,8 @@ Two commands do all of the set-up on a fresh machine of this kind, from the repo
 |---|---|
 | `make conversion` | builds the controller and runs one whole-channel OSR-128 conversion of +0.75 V at the typical corner, printing its code and its error against the input and the model, in about an hour on one core |
 | `make test` | builds everything, runs pytest, then `signoff run` on each configuration in signoff/ |
+| `make mismatch` | runs the block offset benches of buffer_coarse, ota_fd and the comparator at tt with seeds 1 to 30 and writes doc/mismatch.rst, in about 10 minutes on two cores |
+| `make crossings` | runs the short benches at the four crossings of crossings/crossings.toml and writes doc/crossings.rst, in about 12 minutes on two cores |
 
 The project needs the sign-off command `signoff`, which is installed on these machines and judges every locked row.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
@@ -97,7 +99,8 @@ Python needs pytest (requirements.txt).
 | model/ | the Python model of the loop and of the controller's arithmetic |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, the directed controller test and its planted bugs |
-| doc/ | the design review table and the record of design failures |
+| crossings/ | the configuration of the crossing corners, which CI does not run |
+| doc/ | the design review table, the record of design failures, and the generated block offsets and crossings |
 
 ## Controller
 
