@@ -40,57 +40,9 @@ xsr right VOCM ON OFF VDDA 0 switch_tg
 noise v(OUT) vin lin 1 15.625k 15.625k 1
 setplot noise1
 
-* a fully-on hv nfet can report negative thermal noise, which reads as nan or a low total,
-* so every closed chopper switch must show a positive contribution before a figure is printed
-let sane = 1
-if onoise_n.xbuf.xchi1n.nsg13_hv_nmos_idid > 0
-else
-  let sane = 0
-  echo "switch xchi1n has no positive thermal noise"
-end
-if onoise_n.xbuf.xchi2n.nsg13_hv_nmos_idid > 0
-else
-  let sane = 0
-  echo "switch xchi2n has no positive thermal noise"
-end
-if onoise_n.xbuf.xchn1.nsg13_hv_nmos_idid > 0
-else
-  let sane = 0
-  echo "switch xchn1 has no positive thermal noise"
-end
-if onoise_n.xbuf.xchn2.nsg13_hv_nmos_idid > 0
-else
-  let sane = 0
-  echo "switch xchn2 has no positive thermal noise"
-end
-if onoise_n.xbuf.xchi1p.nsg13_hv_pmos_idid > 0
-else
-  let sane = 0
-  echo "switch xchi1p has no positive thermal noise"
-end
-if onoise_n.xbuf.xchi2p.nsg13_hv_pmos_idid > 0
-else
-  let sane = 0
-  echo "switch xchi2p has no positive thermal noise"
-end
-if onoise_n.xbuf.xchp1.nsg13_hv_pmos_idid > 0
-else
-  let sane = 0
-  echo "switch xchp1 has no positive thermal noise"
-end
-if onoise_n.xbuf.xchp2.nsg13_hv_pmos_idid > 0
-else
-  let sane = 0
-  echo "switch xchp2 has no positive thermal noise"
-end
-
-* input-referred buffer noise, the source resistor removed
-let share = onoise_rin/onoise_spectrum
-let buffer = inoise_spectrum*sqrt(1 - share*share)*1e9
-let pair = onoise_n.xbuf.xp1.nsg13_hv_pmos*inoise_spectrum/onoise_spectrum*1e9
-if sane > 0 and share < 1
-  echo "noise_nv = $&buffer"
-  echo "pair_device_nv = $&pair"
-end
+* the post script checks every device and works out the figure, because the extracted
+* netlist renames the devices and a deck cannot test for a vector by pattern
+set filetype=ascii
+write fine_noise.raw
 .endc
 .end
