@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps conversion test pytest signoff clean
-all: rtl-cosim rtl-synth rtl-power
+all: rtl-cosim rtl-synth rtl-power layout
 
 include $(wildcard mk/*.mk)
 

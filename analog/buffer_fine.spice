@@ -98,22 +98,4 @@ xno OUT gaten VSS VSS sg13_hv_nmos w=9u l=1u ng=3
 * 37u square: 2 pf each, fed to the cascode sources to avoid the right-half-plane zero
 xccp src8 OUT cap_cmim w=37u l=37u
 xccn src6 OUT cap_cmim w=37u l=37u
-* bottom plates on the output, about 10 percent of each cap
-xcbot OUT VSS cparasitic c=400f
-
-* wire loads
-xwg1 g1 VSS cparasitic c=15f
-xwg2 g2 VSS cparasitic c=15f
-xwtail tail VSS cparasitic c=15f
-xwfold1 fold1 VSS cparasitic c=20f
-xwfold2 fold2 VSS cparasitic c=20f
-xwtop1 top1 VSS cparasitic c=10f
-xwtop2 top2 VSS cparasitic c=10f
-xwsrc5 src5 VSS cparasitic c=10f
-xwsrc6 src6 VSS cparasitic c=10f
-xwsrc7 src7 VSS cparasitic c=10f
-xwsrc8 src8 VSS cparasitic c=10f
-xwgatep gatep VSS cparasitic c=10f
-xwgaten gaten VSS cparasitic c=10f
-xwout OUT VSS cparasitic c=10f
 .ends buffer_fine

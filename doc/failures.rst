@@ -139,3 +139,32 @@ One-shots 11 % short
 
 Icarus and the gate netlist
    Icarus cannot read the cells' specify blocks, so the gate-level run of the directed test uses -gno-specify.
+
+fine buffer layout
+------------------
+
+Via landings under the minimum area
+   The first DRC run of layout/buffer_fine.py reported 103 M2.d, 125 M3.d and 125 M4.d errors (0.144 um2) on via
+   landings, which were 0.32 um squares (0.10 um2) wherever no wire went on from them. They are now 0.40 um squares, and the metal2
+   drain bar of a single-finger device is 0.50 um tall.
+
+NWell too close around the tap rings
+   NW.e1 asks for 0.62 um of NWell around an NWell tie inside thick oxide, and the drawn well reached only 0.3 um
+   past the rings. It now reaches 0.7 um.
+
+Tap ring corners
+   The ntap1 and ptap1 strips of each ring abutted at the corners, where the contacts of the two strips came 0.16 um
+   apart (Cnt.b) and their metal1 0.14 um apart (M1.b). The side strips now stop 0.3 um short of the corners, and
+   metal1 (with pSD on the substrate rings) bridges the gap.
+
+Port pin off its metal
+   Pin.f_M5 flagged the IB label, which was placed where a trunk would be, but IB has a track in one channel only
+   and so no trunk. A label now goes on the trunk only where one is drawn, and on the track otherwise.
+
+   After these fixes the kit's deck reported no error, and LVS matched 48 devices and 8 ports on its first run.
+
+fine_noise on the extracted netlist
+   The deck checked the chopper switches' thermal noise by instance name (xchi1n and so on), and the extracted
+   netlist renumbers the devices, so every run stopped on a missing vector. The deck now writes the noise plot and
+   benches/fine_noise.py finds the closed switches by their gate nets in the simulated netlist. On the schematic it
+   gives the figure of the old deck (19.57 nV/rtHz at tt).

@@ -27,7 +27,7 @@ scale is ±1.0 V differential about a 1.0 V common mode.
 
 The figures below come from the run of `signoff run signoff/bitsill.toml` that .ci/run made on a clean clone of
 commit bb47629 on 2026-12-23, with an empty HOME. It ended in SIGNOFF OPEN with exit 0 after 4606 s (77 minutes) in
-all, on this machine's 8 cores. No block is drawn yet, so every circuit figure is simulated on the schematic netlist,
+all, on this machine's 8 cores. No block was drawn at that commit, so every circuit figure there is simulated on the schematic netlist,
 with the kit's junction areas and estimated wire and plate loads, including the rows whose limit is set on an
 extracted layout. Every row that is not met stands on signoff/pending with its reason.
 
@@ -72,6 +72,37 @@ cost about as much as six later cycles. CI runs these six side by side with the 
 the longest of them; the benches allow 105 minutes each. A machine with 2 cores would run them three at a time,
 which does not fit CI's 120 minutes.
 
+### Fine buffer layout
+
+![buffer_fine layout](doc/buffer_fine_layout.png)
+
+The picture is made by `make layout-plot` (layout/plot.py) from the GDS that layout/buffer_fine.py draws with the
+kit's PCells (`make layout`). The block is 184 by 194 um. The input pair is split into quarters placed common-centroid
+over two rows in its own well, tied to the tail, with a dummy at each row end. The choppers, cascodes and class-AB
+devices are mirror images about the pair's axis, the sinks are halves in a cross-coupled pair of rows and the top
+mirror is interdigitated ABBA. Every row group sits in its own tap ring. Each device terminal drops to a metal5 track
+in the channel below its row, and metal4 trunks beside the rings join the channels. The two compensation capacitors
+stand on the right, their bottom plates merged into OUT.
+
+The kit's DRC deck finds no error and LVS matches 48 devices and 8 ports (`signoff run signoff/buffer_fine.toml
+--only lock,drc,lvs,pex,lef`). Extraction gives 1235 fF of wiring. The schematic no longer carries the estimated wire
+loads or the 400 fF bottom-plate estimate on OUT, because the extracted netlist has both (OUT reads 39 fF to VSS,
+most of it the metal5 plates). signoff/bitsill.toml gives the block its layout, so every bench that holds it
+simulates the extracted netlist. The figures below come from `signoff sim signoff/bitsill.toml BENCH --corner C`,
+one bench and corner at a time, on the extracted buffer with the other blocks as schematics.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| fine_offset, worst of 16 seeds | at most 100 uV | 8.93 uV | 8.77 uV | 12.62 uV |
+| settling | at most 50 uV | 6.9e-5 uV | 2.7e-5 uV | 5.4e-5 uV |
+| fine_stability | at least 45 deg | 63.0 | 64.2 | 61.3 |
+| fine_noise (stretch) | at most 20 nV/rtHz | 19.47 | 17.30 | 22.24 (missed) |
+
+The row fine_offset_drawn of signoff/buffer_fine.toml reads 8.93 uV at tt on its 16 seeds, but the sampling switch
+of its bench (switch_tg) has no layout, so signoff holds the row as met on the schematic only, and it stands on
+signoff/pending. A planted fault, tests/cases/faults/layout_chopper_phase.patch, wires one input chopper gate to the
+wrong phase and is caught by LVS.
+
 ## Use
 
 Two commands do all of the set-up on a fresh machine of this kind, from the repository's root:
@@ -97,7 +128,8 @@ Python needs pytest (requirements.txt).
 | model/ | the Python model of the loop and of the controller's arithmetic |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, the directed controller test and its planted bugs |
-| doc/ | the design review table and the record of design failures |
+| layout/ | the KLayout script that draws buffer_fine and the one that pictures it |
+| doc/ | the design review table, the record of design failures and the layout picture |
 
 ## Controller
 
