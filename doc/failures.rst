@@ -168,3 +168,8 @@ fine_noise on the extracted netlist
    netlist renumbers the devices, so every run stopped on a missing vector. The deck now writes the noise plot and
    benches/fine_noise.py finds the closed switches by their gate nets in the simulated netlist. On the schematic it
    gives the figure of the old deck (19.57 nV/rtHz at tt).
+
+fine_offset_drawn held to the schematic
+   The first spec run of signoff/buffer_fine.toml reported the row as met on the schematic only (8.93 uV at tt),
+   because the bench's sampling switch, switch_tg, had no layout. layout/switch_tg.py now draws it, it passes DRC
+   and LVS, and the row is judged on both extracted netlists.

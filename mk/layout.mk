@@ -3,12 +3,12 @@ LAYOUT_BUILD := build/gds
 
 .PHONY: layout layout-plot
 
-# the fine buffer core from the kit's pcells
-layout: $(LAYOUT_BUILD)/buffer_fine.gds
+# the fine buffer core and the sampling switch of its bench, from the kit's pcells
+layout: $(LAYOUT_BUILD)/buffer_fine.gds $(LAYOUT_BUILD)/switch_tg.gds
 
-$(LAYOUT_BUILD)/buffer_fine.gds: layout/buffer_fine.py
+$(LAYOUT_BUILD)/%.gds: layout/%.py
 	mkdir -p $(LAYOUT_BUILD)
-	$(PYTHON_EXE) layout/buffer_fine.py $@
+	$(PYTHON_EXE) $< $@
 
 # picture for the documentation, committed beside its generator
 layout-plot: doc/buffer_fine_layout.png

@@ -87,7 +87,7 @@ stand on the right, their bottom plates merged into OUT.
 The kit's DRC deck finds no error and LVS matches 48 devices and 8 ports (`signoff run signoff/buffer_fine.toml
 --only lock,drc,lvs,pex,lef`). Extraction gives 1235 fF of wiring. The schematic no longer carries the estimated wire
 loads or the 400 fF bottom-plate estimate on OUT, because the extracted netlist has both (OUT reads 39 fF to VSS,
-most of it the metal5 plates). signoff/bitsill.toml gives the block its layout, so every bench that holds it
+which includes the metal5 plates). signoff/bitsill.toml gives the block its layout, so every bench that holds it
 simulates the extracted netlist. The figures below come from `signoff sim signoff/bitsill.toml BENCH --corner C`,
 one bench and corner at a time, on the extracted buffer with the other blocks as schematics.
 
@@ -98,10 +98,11 @@ one bench and corner at a time, on the extracted buffer with the other blocks as
 | fine_stability | at least 45 deg | 63.0 | 64.2 | 61.3 |
 | fine_noise (stretch) | at most 20 nV/rtHz | 19.47 | 17.30 | 22.24 (missed) |
 
-The row fine_offset_drawn of signoff/buffer_fine.toml reads 8.93 uV at tt on its 16 seeds, but the sampling switch
-of its bench (switch_tg) has no layout, so signoff holds the row as met on the schematic only, and it stands on
-signoff/pending. A planted fault, tests/cases/faults/layout_chopper_phase.patch, wires one input chopper gate to the
-wrong phase and is caught by LVS.
+signoff/buffer_fine.toml judges the row fine_offset_drawn on the extracted buffer alone, with the bench's sampling
+switch drawn too (layout/switch_tg.py, 161 um2), because signoff holds a row to the schematic while any block of its
+bench has no layout. Its 16 seeds at tt read at most 8.93 uV against 100 uV in `signoff run -j 2
+signoff/buffer_fine.toml --only lock,drc,lvs,pex,lef,spec,faults`, which passed every check it ran. A planted fault,
+tests/cases/faults/layout_chopper_phase.patch, wires one input chopper gate to the wrong phase and is caught by LVS.
 
 ## Use
 
@@ -128,7 +129,7 @@ Python needs pytest (requirements.txt).
 | model/ | the Python model of the loop and of the controller's arithmetic |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, the directed controller test and its planted bugs |
-| layout/ | the KLayout script that draws buffer_fine and the one that pictures it |
+| layout/ | the KLayout scripts that draw buffer_fine and switch_tg, and the one that pictures buffer_fine |
 | doc/ | the design review table, the record of design failures and the layout picture |
 
 ## Controller
