@@ -2,7 +2,7 @@ Design review
 =============
 
 The architecture was reviewed before any circuit was designed, by reading and hand calculation against the specification
-and its locked limits. A second review of the plan added the cases S1 and S2, and a review of the first cut added C1 to C3. The table keeps each failing case with its
+and its locked limits. A second review of the plan added the cases S1 and S2, and a review of the first cut added the cases from C1 on. The table keeps each failing case with its
 severity, the fix taken and the run or test that covers it. Where the covering part is not built yet, the case stands on
 the pending list (signoff/pending).
 
@@ -119,3 +119,20 @@ the pending list (signoff/pending).
      - Moderate
      - rtl/power.tcl exits with an error unless the activity file annotates every pin.
      - tests/test_power.py (a garbled file and one of a foreign scope must fail)
+   * - C4
+     - A whole-channel cycle had about 2,400 accepted time points, most of them on the switching events of clock_gen
+       and buffer_timing at steps near 10 ps, and the 22 standard-cell drivers of the pins that leave the IP added
+       about 13 % to the run.
+     - Moderate
+     - trtol is raised to 3 after start-up with a 20 ns maximum step, and the pins that leave the IP are driven by a
+       dac_bridge with 1 ns edges into a 10 fF load. Real gates stay on the five outputs that drive level_up. The
+       cells keep their switching events, because every run with Schmitt-trigger thresholds or a looser set-up
+       stopped at a ramp threshold or a phase edge.
+     - conv128 and modes128 in CI; the 10-cycle timing runs and the cost per run in the README
+   * - C5
+     - No block was run at the crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at
+       3.0 V, MOS and passives at opposite corners), so a block weak there went unseen.
+     - Moderate
+     - ``make crossings`` runs each block's short benches once at four crossing corners from crossings/crossings.toml,
+       a configuration that CI does not run, and writes doc/crossings.rst, failures too.
+     - make crossings (doc/crossings.rst names its commit)
