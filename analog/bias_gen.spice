@@ -1,4 +1,4 @@
-* constant-gm bias with start-up, 10 uA sinks and VOCM
+* constant-gm bias with start-up, 10 uA sinks and VOCM at half of VDDA
 .subckt bias_gen VDDA VSS IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 VOCM
 
 * core
@@ -33,11 +33,11 @@ xo6 IB6 ngate VSS VSS sg13_hv_nmos w=4u l=4u
 xo7 IB7 ngate VSS VSS sg13_hv_nmos w=4u l=4u
 xo8 IB8 ngate VSS VSS sg13_hv_nmos w=4u l=4u
 
-* vocm: two stacked nmos diodes at 10 uA
-xpo VOCM pgate VDDA VDDA sg13_hv_pmos w=8u l=4u
-* 60u/1u each: about 0.68 V per diode at 10 uA with the upper one body-biased
-xd1 VOCM VOCM dmid VSS sg13_hv_nmos w=60u l=1u ng=2
-xd2 dmid dmid VSS VSS sg13_hv_nmos w=60u l=1u ng=2
+* vocm: half of VDDA, the middle of the ota output range at every corner, since the top of
+* that range follows VDDA and the bottom is held near 0.7 V by the ota's cascode bias
+* 0.5u/54u rhigh each, about 160 kohm: 10 uA, and 80 kohm recharges the plates within a phase
+xrt VDDA VOCM VSS rhigh w=0.5u l=54u
+xrb VOCM VSS VSS rhigh w=0.5u l=54u
 * 3.6 pF decoupling for the switched-capacitor load, bottom plate on VSS
 xcd VOCM VSS cap_cmim w=49u l=49u
 

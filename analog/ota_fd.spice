@@ -8,8 +8,12 @@ xpbn VBN IB VDDA VDDA sg13_hv_pmos w=10u l=2u
 xpbnc VBNC IB VDDA VDDA sg13_hv_pmos w=10u l=2u
 * 10u/4u: unit nmos sink, 10 uA with about 0.2 V saturation voltage, long for output resistance
 xnbn VBN VBN VSS VSS sg13_hv_nmos w=10u l=4u
-* 1u/2u: weak diode near 1.2 V, leaves about 0.3 V across each sink
-xnbnc VBNC VBNC VSS VSS sg13_hv_nmos w=1u l=2u
+* nmos cascode bias: a cascode replica at the cascodes' current density on a device in triode,
+* so the folding nodes sit at the replica's drain, about 1.4 times the sinks' vdsat at every corner
+* 10u/2u: half a cascode at half its current
+xnbnc VBNC VBNC VBNX VSS sg13_hv_nmos w=10u l=2u
+* 1u/2u: in triode with its gate at VBNC
+xnbnx VBNX VBNC VSS VSS sg13_hv_nmos w=1u l=2u
 * 10u/4u: unit sink, pulls 10 uA through the pmos cascode diode
 xnbpc VBPC VBN VSS VSS sg13_hv_nmos w=10u l=4u
 * 2u/2u: weak diode near 1.5 V, leaves about 0.3 V across each top source

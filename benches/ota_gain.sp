@@ -1,11 +1,8 @@
 ota_gain: ota_fd dc gain in the int1 integrating phase
 
-* supplies and bias
+* supplies, and bias from bias_gen as in the channel, spare sinks on VDDA
 vsup VDDA 0 {vdd}
-ibias IB 0 10u
-cib IB 0 100f
-vocmsrc VOCMS 0 1.4
-rocm VOCMS VOCM 1k
+xbias VDDA 0 IB VDDA VDDA VDDA VDDA VDDA VDDA VDDA VOCM bias_gen
 vrefsrc VREFS 0 1.0
 rref VREFS VREF 1
 cref VREF 0 100n
@@ -234,52 +231,44 @@ vsampn SAMPN 0 1.0
 vdacp DACP 0 dc 1.0 ac 0.5
 vdacn DACN 0 dc 0 ac 0.5 180
 
+* the ideal closures below also admit solutions with nodes under ground, so every operating
+* point starts from a guess near the working one
+.param swing=0
+.nodeset v(VOCM)={vdd / 2} v(OUTP)={vdd / 2 + swing} v(OUTN)={vdd / 2 - swing}
++ v(INP)={vdd / 2 - 0.5} v(INN)={vdd / 2 - 0.5} v(xota.tail)={vdd / 2 + 0.4}
++ v(xota.folda)=0.4 v(xota.foldb)=0.4 v(xota.vcmc)=1.0
++ v(xbias.ngate)=1.0 v(xbias.pgate)={vdd - 1.5} v(IB)={vdd - 1.1}
+
 * dc closure of the integrator through 1e12 H. the 0.5 V shift puts the summing node
 * 0.5 V below the outputs as in operation, and unequal shifts set the output swing
-vfbp OUTP FBP 0.5
+vfbp OUTP FBP {0.5 + swing}
 lfbp FBP INN 1e12
-vfbn OUTN FBN 0.5
+vfbn OUTN FBN {0.5 - swing}
 lfbn FBN INP 1e12
 
 * the cmfb node has no dc path of its own. the sense caps settle where
-* vcmc = out cm - (VOCM - VBN), so 1e10 ohm dividers, a source near VOCM - VBN
-* and 1e12 H hold that relation at dc and leave the cmfb loop free at ac
-rcmp OUTP CMM 1e10
-rcmn OUTN CMM 1e10
-vcmfb CMM CMH 0.5
+* vcmc = out cm - (VOCM - VBN), so a behavioural source holds that relation at dc
+* through 1e12 H without loading the outputs, and leaves the cmfb loop free at ac
+bcmfb CMH 0 v = (v(OUTP) + v(OUTN)) / 2 - v(VOCM) + v(xota.vbn)
 lcmfb CMH xota.vcmc 1e12
 
 .control
 setplot const
-let shiftp = 0
-let shiftn = 0
-let cmshift = 0
 let worst = 1000
 let runs = 0
 
-* gain at the centre and at 0.6 V per side either way
-foreach swing 0 -0.6 0.6
-  let const.shiftp = 0.5 + $swing
-  let const.shiftn = 0.5 - $swing
-  alter vfbp dc = const.shiftp
-  alter vfbn dc = const.shiftn
+* gain across the loop's output range of 0.6 V per side either way
+foreach swing 0 -0.3 -0.6 0.3 0.6
+  alterparam swing = $swing
+  reset
+  let balance = 1
   op
-  let const.cmshift = v(vocm) - v(xota.vbn)
-
-  * leakage into the cmfb node drops across the dividers, so trim the shift
-  repeat 4
-    alter vcmfb dc = const.cmshift
-    destroy all
-    let balance = 1
-    op
-    let balance = (v(outp) + v(outn)) / 2 - v(xota.vcmc) - v(vocm) + v(xota.vbn)
-    let const.cmshift = const.cmshift - balance
-  end
+  let balance = (v(outp) + v(outn)) / 2 - v(xota.vcmc) - v(vocm) + v(xota.vbn)
   let outdiff = v(outp) - v(outn)
   let incm = (v(inp) + v(inn)) / 2
-  echo "swing $swing: out diff $&outdiff, in cm $&incm, cmfb balance $&balance"
+  echo "swing $swing: out diff $&outdiff, in cm $&incm, out cm $&v(outp) $&v(outn), vocm $&v(vocm)"
   if abs(balance) > 2e-3
-    echo "error: cmfb balance missed at swing $swing"
+    echo "error: no operating point at swing $swing"
     quit 1
   end
   if abs(outdiff - 2 * $swing) > 1e-2
@@ -301,8 +290,8 @@ foreach swing 0 -0.6 0.6
 end
 
 setplot const
-if runs < 3
-  echo "error: $&runs of 3 gain points measured"
+if runs < 5
+  echo "error: $&runs of 5 gain points measured"
   quit 1
 end
 echo "gain_db = $&worst"
