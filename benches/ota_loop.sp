@@ -1,11 +1,8 @@
 ota_loop: ota_fd differential and common-mode loop margins in the int1 integrating phase
 
-* supplies and bias
+* supplies, and bias from bias_gen as in the channel, spare sinks on VDDA
 vsup VDDA 0 {vdd}
-ibias IB 0 10u
-cib IB 0 100f
-vocmsrc VOCMS 0 1.4
-rocm VOCMS VOCM 1k
+xbias VDDA 0 IB VDDA VDDA VDDA VDDA VDDA VDDA VDDA VOCM bias_gen
 vrefsrc VREFS 0 1.0
 rref VREFS VREF 1
 cref VREF 0 100n
@@ -234,6 +231,13 @@ vsampn SAMPN 0 1.0
 vdacp DACP 0 1.0
 vdacn DACN 0 0
 
+* the ideal closures below also admit solutions with nodes under ground, so the operating
+* point starts from a guess near the working one
+.nodeset v(VOCM)={vdd / 2} v(OUTP)={vdd / 2} v(OUTN)={vdd / 2}
++ v(SP)={vdd / 2 - 0.5} v(SN)={vdd / 2 - 0.5} v(xota.tail)={vdd / 2 + 0.4}
++ v(xota.folda)=0.4 v(xota.foldb)=0.4 v(xota.vcmc)=1.0
++ v(xbias.ngate)=1.0 v(xbias.pgate)={vdd - 1.5} v(IB)={vdd - 1.1}
+
 * dc closure of the integrator through 1e12 H. the 0.5 V shift puts the summing node
 * 0.5 V below the outputs as in operation, and unequal shifts set the output swing
 vfbp OUTP FBP 0.5
@@ -242,17 +246,18 @@ vfbn OUTN FBN 0.5
 lfbn FBN SP 1e12
 
 * the cmfb node has no dc path of its own. the sense caps settle where
-* vcmc = out cm - (VOCM - VBN), so 1e10 ohm dividers, a source near VOCM - VBN
-* and 1e12 H hold that relation at dc and leave the cmfb loop free at ac
-rcmp OUTP CMM 1e10
-rcmn OUTN CMM 1e10
-vcmfb CMM CMH 0.5
+* vcmc = out cm - (VOCM - VBN), so a behavioural source holds that relation at dc
+* through 1e12 H without loading the outputs, and leaves the cmfb loop free at ac
+bcmfb CMH 0 v = (v(OUTP) + v(OUTN)) / 2 - v(VOCM) + v(xota.vbn)
 lcmfb CMH xota.vcmc 1e12
 
 
-* differential loop broken at the gates by series sources (zero at dc)
+* differential loop broken at the gates by series sources (zero at dc) and shunt currents into
+* the gate side, combined by the double-injection formula
 vinjn INN SN dc 0 ac 0.5
 vinjp INP SP dc 0 ac 0.5 180
+iinjdn 0 INN dc 0 ac 0
+iinjdp 0 INP dc 0 ac 0
 
 * common-mode loop probes: current into the cmfb node, or into both outputs
 * with the cmfb node held by cnull, which is raised to 1 F for that run
@@ -263,26 +268,17 @@ cnull xota.vcmc 0 1e-18
 
 .control
 setplot const
-let shiftp = 0.5
-let shiftn = 0.5
-let cmshift = 0
 let pm = 0
+let tv = 0
 let cmpm = 0
 let ycaps = 0
 let ygate = 0
 let zclosed = 0
 
-* operating point as in the integrating phase, cmfb settled
+* operating point as in the integrating phase
+let balance = 1
 op
-let const.cmshift = v(vocm) - v(xota.vbn)
-repeat 4
-  alter vcmfb dc = const.cmshift
-  destroy all
-  let balance = 1
-  op
-  let balance = (v(outp) + v(outn)) / 2 - v(xota.vcmc) - v(vocm) + v(xota.vbn)
-  let const.cmshift = const.cmshift - balance
-end
+let balance = (v(outp) + v(outn)) / 2 - v(xota.vcmc) - v(vocm) + v(xota.vbn)
 echo "out cm $&v(outp), in cm $&v(inp), cmfb balance $&balance"
 if abs(balance) > 2e-3
   echo "error: cmfb balance missed"
@@ -292,7 +288,17 @@ end
 * differential loop gain and its margin
 destroy all
 ac dec 50 1k 10g
-let loopgain = -(v(sp) - v(sn)) / (v(inp) - v(inn))
+let const.tv = -(v(sp) - v(sn)) / (v(inp) - v(inn))
+alter vinjn acmag = 0
+alter vinjp acmag = 0
+alter iinjdn acmag = 0.5
+alter iinjdp acmag = 0.5
+alter iinjdp acphase = 180
+destroy all
+ac dec 50 1k 10g
+let toward = i(vinjn) - i(vinjp)
+let ti = toward / (1 - toward)
+let loopgain = (const.tv * ti - 1) / (const.tv + ti + 2)
 let magnitude = db(loopgain)
 let phase = 180 / pi * cph(loopgain)
 let fcross = -1
@@ -313,8 +319,8 @@ echo "loop gain $&dcgain dB at 1 kHz, crossover $&fcross Hz"
 * the cmfb node held. Z(gm = 0) is rebuilt from the gate, sense cap and output
 * admittances, and the sense cap currents are read across the 55 mohm series
 * resistor inside each cap_cmim
-alter vinjn acmag = 0
-alter vinjp acmag = 0
+alter iinjdn acmag = 0
+alter iinjdp acmag = 0
 alter iinjc acmag = 1
 destroy all
 ac dec 50 1k 10g
