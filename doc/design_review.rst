@@ -2,7 +2,7 @@ Design review
 =============
 
 The architecture was reviewed before any circuit was designed, by reading and hand calculation against the specification
-and its locked limits. A second review of the plan added the cases S1 and S2, and a review of the first cut added C1 to C3. The table keeps each failing case with its
+and its locked limits. A second review of the plan added the cases S1 and S2, and a review of the first cut added C1 to C4. The table keeps each failing case with its
 severity, the fix taken and the run or test that covers it. Where the covering part is not built yet, the case stands on
 the pending list (signoff/pending).
 
@@ -119,3 +119,12 @@ the pending list (signoff/pending).
      - Moderate
      - rtl/power.tcl exits with an error unless the activity file annotates every pin.
      - tests/test_power.py (a garbled file and one of a foreign scope must fail)
+   * - C4
+     - With bias_gen's own bias the OTA gain at 0.6 V per side fell to 61.3 dB at fast and 61.7 dB at ff, 85 C,
+       3.0 V, because VOCM from two NMOS diodes dropped to 1.23 V and put the NMOS cascode in triode. The bench fed
+       an ideal 10 uA and 1.4 V.
+     - Serious
+     - VOCM is half of VDDA, the middle of the output range at every corner, and the NMOS cascodes take a replica
+       bias that tracks the sinks' vdsat. ota_gain and ota_loop take IB and VOCM from bias_gen.
+     - ota_gain at every corner over 0.6 V per side, and the planted fault
+       tests/cases/faults/cascode_bias_diode.patch, which it must catch

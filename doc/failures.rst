@@ -124,6 +124,22 @@ ota_gain bench without an operating point
    one. The bench now closes the CMFB node through large dividers and a leakage trim, and exits with an error rather
    than print a default.
 
+OTA gain of 61.3 dB at the fast corner
+   With bias_gen's own IB and VOCM in ota_gain (12.47 uA and 1.231 V at fast), the gain at 0.6 V per side read
+   61.3 dB, and 61.7 dB at ff, 85 C, 3.0 V. VOCM came from two NMOS diodes and fell by 0.36 V from slow to fast,
+   so the low output left 0.224 V across the NMOS cascode against a vdsat of 0.243 V. The bench had hidden it with
+   an ideal 10 uA and 1.4 V. VOCM is now half of VDDA from two rhigh resistors, which is the middle of the output
+   range at every corner, and the NMOS cascode bias is a cascode replica on a device in triode, so the folding
+   nodes sit near 1.4 times the sinks' vdsat. ota_gain, fed by bias_gen and measured at five points over
+   0.6 V per side, reads 80.5, 79.3 and 81.2 dB at tt, slow and fast (signoff sim), and 76.1 dB at ff, 85 C,
+   3.0 V (hand run of the fast deck at 3.0 V).
+
+OTA benches without an operating point under bias_gen
+   With VOCM from the divider, the 1e10 ohm CMFB dividers of ota_gain and ota_loop let the operating point fail
+   or land on a solution with nodes below ground at slow. A behavioural source now holds the CMFB relation through
+   the 1e12 H choke, and nodesets near the working point start every operating point. fine_loop fed by bias_gen
+   still failed at slow in the same way, so the buffer benches keep their ideal bias.
+
 Comparator stuck on its last decision
    The NAND latch loaded the two latch nodes unequally, by state. Equal buffer inverters and a NOR latch fixed it.
 
