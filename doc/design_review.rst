@@ -136,3 +136,12 @@ the pending list (signoff/pending).
      - ``make crossings`` runs each block's short benches once at four crossing corners from crossings/crossings.toml,
        a configuration that CI does not run, and writes doc/crossings.rst, failures too.
      - make crossings (doc/crossings.rst names its commit)
+   * - C6
+     - With bias_gen's own bias the OTA gain at 0.6 V per side fell to 61.3 dB at fast and 61.7 dB at ff, 85 C,
+       3.0 V, because VOCM from two NMOS diodes dropped to 1.23 V and put the NMOS cascode in triode. The bench fed
+       an ideal 10 uA and 1.4 V.
+     - Serious
+     - VOCM is half of VDDA, the middle of the output range at every corner, and the NMOS cascodes take a replica
+       bias that tracks the sinks' vdsat. ota_gain and ota_loop take IB and VOCM from bias_gen.
+     - ota_gain at every corner over 0.6 V per side, and the planted fault
+       tests/cases/faults/cascode_bias_diode.patch, which it must catch
