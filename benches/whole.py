@@ -47,7 +47,7 @@ SETTLED_US = 30
 MAX_STEP = "20n"
 
 # the bench limit in signoff/bitsill.toml is a few minutes longer
-RUN_MINUTES = 100
+RUN_MINUTES = 105
 
 
 def clock(stop_us):
