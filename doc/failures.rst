@@ -199,3 +199,17 @@ fine_offset_drawn held to the schematic
    The first spec run of signoff/buffer_fine.toml reported the row as met on the schematic only (8.93 uV at tt),
    because the bench's sampling switch, switch_tg, had no layout. layout/switch_tg.py now draws it, it passes DRC
    and LVS, and the row is judged on both extracted netlists.
+
+Whole-channel cycle 40 % dearer on the extracted core
+   With Magic's netlist of buffer_fine in both legs, 10 cycles after start-up (32 to 112 us, a scratch command
+   bench outside CI on the merged branches, six runs side by side) took 440 to 461 s at tt, slow and fast, and a
+   cycle had about 2,700 accepted points against 1,984 on the schematic. Magic extracts each finger and dummy as its
+   own transistor, 114 against 48. layout/merge_fingers.py joins fingers that share all four nets and their length
+   and drops dummies on one net or on the rails, and signoff/bitsill.toml takes that netlist as the block's
+   extracted one, with every capacitor kept. The same 10 cycles then took 346 s at tt and 350 s at fast, and the
+   first 32 us 174 s against 220 s. The points a cycle stayed near 2,650, so the capacitors and not the devices
+   add the points. The whole-channel benches allow 110 minutes.
+
+Two layout builds at once
+   Two copies that ran make layout at the same time failed in the kit's PCell library, which writes and removes
+   /tmp/bondpad_code_pre.py while it loads. Layout builds run one at a time.

@@ -88,7 +88,11 @@ The kit's DRC deck finds no error and LVS matches 48 devices and 8 ports (`signo
 --only lock,drc,lvs,pex,lef`). Extraction gives 1235 fF of wiring. The schematic no longer carries the estimated wire
 loads or the 400 fF bottom-plate estimate on OUT, because the extracted netlist has both (OUT reads 39 fF to VSS,
 which includes the metal5 plates). signoff/bitsill.toml gives the block its layout, so every bench that holds it
-simulates the extracted netlist. The figures below come from `signoff sim signoff/bitsill.toml BENCH --corner C`,
+simulates the extracted netlist. Magic's netlist holds each finger and dummy as its own transistor (114 against
+the schematic's 48), which made a whole-channel cycle about 40 % dearer, so signoff/bitsill.toml takes it through
+layout/merge_fingers.py, which joins fingers that share all four nets and their length into one device with the
+widths and junction areas added, drops dummies that lie wholly on one net or on the rails, and keeps every
+capacitor. The figures below come from `signoff sim signoff/bitsill.toml BENCH --corner C`,
 one bench and corner at a time, on the extracted buffer with the other blocks as schematics.
 
 | Row | Limit | tt | slow | fast |
@@ -113,6 +117,7 @@ Two commands do all of the set-up on a fresh machine of this kind, from the repo
 | `make conversion` | builds the controller and runs one whole-channel OSR-128 conversion of +0.75 V at the typical corner, printing its code and its error against the input and the model, in about an hour on one core |
 | `make test` | builds everything, runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make mismatch` | runs the block offset benches of buffer_coarse, ota_fd and the comparator at tt with seeds 1 to 30 and writes doc/mismatch.rst, in about 10 minutes on two cores |
+| `make dead-paths` | runs modes128 at tt in coarse only and fine only mode on copies with a dead coarse or a dead fine path, side by side, and writes doc/test_modes.rst, in about 75 minutes on four cores |
 | `make crossings` | runs the short benches at the four crossings of crossings/crossings.toml and writes doc/crossings.rst, in about 12 minutes on two cores |
 
 The project needs the sign-off command `signoff`, which is installed on these machines and judges every locked row.
