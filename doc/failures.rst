@@ -206,8 +206,8 @@ Whole-channel cycle 40 % dearer on the extracted core
    cycle had about 2,700 accepted points against 1,984 on the schematic. Magic extracts each finger and dummy as its
    own transistor, 114 against 48. layout/merge_fingers.py joins fingers that share all four nets and their length
    and drops dummies on one net or on the rails, and signoff/bitsill.toml takes that netlist as the block's
-   extracted one, with every capacitor kept. The same 10 cycles then took 346 s at tt and 350 s at fast, and the
-   first 32 us 174 s against 220 s. The points a cycle stayed near 2,650, so the capacitors and not the devices
+   extracted one, with every capacitor kept. The same 10 cycles then took 346 s at tt and 350 s at fast, with two
+   runs fewer beside them, and the first 32 us 174 s against 220 s. The points a cycle stayed near 2,650, so the capacitors and not the devices
    add the points. The whole-channel benches allow 110 minutes.
 
 Two layout builds at once
