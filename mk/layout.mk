@@ -1,10 +1,12 @@
 PYTHON_EXE ?= python3
 LAYOUT_BUILD := build/gds
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-gds layout-plot
 
 # the fine buffer core and the sampling switch of its bench, from the kit's pcells
-layout: $(LAYOUT_BUILD)/buffer_fine.gds $(LAYOUT_BUILD)/switch_tg.gds build/extracted/buffer_fine_merged.spice
+layout: layout-gds build/extracted/buffer_fine_merged.spice
+
+layout-gds: $(LAYOUT_BUILD)/buffer_fine.gds $(LAYOUT_BUILD)/switch_tg.gds
 
 $(LAYOUT_BUILD)/%.gds: layout/%.py
 	mkdir -p $(LAYOUT_BUILD)
