@@ -152,6 +152,8 @@ OTA offset over its budget
    with equal matching constants gives the 40u/1u input pair and the folding sinks similar shares, because the
    sinks carry 50 uA at about 0.2 V of overdrive and so have about 1.7 times the pair's gm. The split has not been
    simulated, and the OTA is not changed here. A larger pair and sinks at a higher overdrive are the likely fix.
+   After the OTA's cascode bias and VOCM were changed (commit 029c2f8) the same run gave a sigma of 1.35 mV and
+   3.05 mV at the worst seed, still over the budget.
 
 logic
 -----
