@@ -142,6 +142,12 @@ OTA benches without an operating point under bias_gen
    the 1e12 H choke, and nodesets near the working point start every operating point. fine_loop fed by bias_gen
    still failed at slow in the same way, so the buffer benches keep their ideal bias.
 
+ota_gain without a figure at ss_bcs
+   In make crossings on commit 029c2f8, the nominal ota_gain run at ss_bcs (ss, -20 C, 3.0 V, passives at bcs)
+   found the operating point at -0.6 V per side on bias_gen's zero-current state, with VOCM at -0.62 V, and printed
+   no gain. Seeds 1 to 4 at the same corner read 78.2 to 78.7 dB, and the other crossings 76.1 to 80.8 dB. The
+   bench is not mended yet, and the case stands on signoff/pending.
+
 Comparator stuck on its last decision
    The NAND latch loaded the two latch nodes unequally, by state. Equal buffer inverters and a NOR latch fixed it.
 
