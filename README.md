@@ -26,51 +26,64 @@ scale is ±1.0 V differential about a 1.0 V common mode.
 ## Results
 
 The figures below come from the run of `signoff run signoff/bitsill.toml` that .ci/run made on a clean clone of
-commit bb47629 on 2026-12-23, with an empty HOME. It ended in SIGNOFF OPEN with exit 0 after 4606 s (77 minutes) in
-all, on this machine's 8 cores. No block was drawn at that commit, so every circuit figure there is simulated on the schematic netlist,
-with the kit's junction areas and estimated wire and plate loads, including the rows whose limit is set on an
-extracted layout. Every row that is not met stands on signoff/pending with its reason.
+commit 0e6ea88 on 2026-12-23, with an empty HOME. .ci/run exited 0 after 5342 s (89 minutes) on this machine's 8
+cores. signoff/bitsill.toml ended in SIGNOFF OPEN, with every failure on signoff/pending, and
+signoff/buffer_fine.toml in SIGNOFF PASS. The fine buffer is drawn, so every bench that holds it simulates its
+extracted netlist with the fingers merged (see below). The other blocks are schematics with the kit's junction
+areas and estimated wire and plate loads. signoff marks every row "met on the schematic" while any block of its
+bench has no layout.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| fine_offset, worst of 16 seeds, choppers running | at most 100 uV | 13.6 uV | 13.3 uV | 17.0 uV | schematic (row set on layout) |
-| settling, after a 1.0 V step | at most 50 uV | 3.6e-5 uV | 1.1e-5 uV | 4.1e-5 uV | schematic (row set on layout) |
-| ota_gain | at least 66 dB | 77.1 dB | 76.5 dB | 76.9 dB | schematic |
+| fine_offset, worst of 16 seeds, choppers running | at most 100 uV | 12.7 uV | 12.6 uV | 16.2 uV | extracted fine buffer |
+| settling, after a 1.0 V step | at most 50 uV | 1.6e-5 uV | 3.8e-5 uV | 7.6e-5 uV | extracted fine buffer |
+| ota_gain, worst of five points over ±0.6 V per side, bias_gen's bias | at least 66 dB | 80.5 dB | 79.3 dB | 81.2 dB | schematic |
 | coarse_stability | at least 45 deg | 83.5 | 84.1 | 82.7 | schematic |
-| fine_stability, both chopper states, unloaded and loaded | at least 45 deg | 63.1 | 64.2 | 61.4 | schematic (row set on layout) |
-| ota_stability | at least 45 deg | 89.4 | 89.5 | 89.4 | schematic |
-| ota_cm_stability | at least 45 deg | 84.3 | 84.3 | 84.3 | schematic |
-| bias_startup, worst of a 1 us and a 1 ms ramp | at most 20 us | 0.041 us | 0.046 us | 0.034 us | schematic |
-| fine_noise (stretch), unchopped .noise at 15.6 kHz | at most 20 nV/rtHz | 19.6 | 17.4 | 22.4 (missed) | schematic, estimate |
-| conversion, OSR-128 conversion of +0.75 V | at most 14.6 mV | 0.27 mV | 0.21 mV | 0.52 mV | transistors |
-| model_agreement, the same conversion against the model | at most 9.7 mV | 0.49 mV | 0.00 mV | 0.73 mV | transistors and model |
-| supply_current, analog and logic | at most 1100 uA | 747.4 uA | | | transistors, controller estimated |
-| test_modes, worst of tm = 1, 2, 3 | at most 14.6 mV | 0.27 mV | | | transistors |
+| fine_stability, both chopper states, unloaded and loaded | at least 45 deg | 63.0 | 64.2 | 61.3 | extracted fine buffer |
+| ota_stability, voltage and current injection | at least 45 deg | 83.2 | 83.7 | 82.6 | schematic |
+| ota_cm_stability | at least 45 deg | 84.7 | 84.7 | 84.7 | schematic |
+| bias_startup, worst of a 1 us and a 1 ms ramp | at most 20 us | 0.039 us | 0.042 us | 0.031 us | schematic |
+| fine_noise (stretch), unchopped .noise at 15.6 kHz | at most 20 nV/rtHz | 19.6 | 17.4 | 22.4 (missed) | extracted fine buffer, estimate |
+| conversion, OSR-128 conversion of +0.75 V | at most 14.6 mV | 0.03 mV | 0.03 mV | 0.27 mV | transistors |
+| model_agreement, the same conversion against the model | at most 9.7 mV | 0.24 mV | 0.24 mV | 0.49 mV | transistors and model |
+| supply_current, analog and logic | at most 1100 uA | 746.6 uA | | | transistors, controller estimated |
+| test_modes, worst of tm = 1, 2, 3 | at most 14.6 mV | 0.03 mV | | | transistors |
+| fine_offset_drawn, worst of 16 seeds, buffer_fine.toml | at most 100 uV | 8.9 uV | | | extracted fine buffer and switch |
 
-The conversion of +0.75 V should read 24576. The channel read 24585 at tt, 24569 at slow and 24593 at fast, and the
-model, with the OTA gain of ota_gain at the same corner, read 24569 at every corner. In the test modes the shorted
-inputs read 0 (tm = 1), and coarse only and fine only both read 24585 (tm = 2 and 3). The settling figure lies below
-the simulator's resolution: the fine buffer settles with a time constant near 20 ns over 2.9 us, and the step run and
-its reference run end on the same value. The rows of the model (offset, sndr, ntf, stf, levels, inband_noise), of the
-logic bench, the reset test and the flow have no bench yet and stand on the pending list with the fine buffer's
-layout and the planted faults.
+The conversion of +0.75 V should read 24576. The channel read 24577 at tt and slow and 24585 at fast, and the model,
+with the OTA gain of ota_gain at the same corner, read 24569 at every corner. In the test modes the shorted inputs
+read 0 (tm = 1), and coarse only and fine only both read 24577 (tm = 2 and 3). The settling figure lies below the
+simulator's resolution: the fine buffer settles with a time constant near 20 ns over 2.9 us, and the step run and
+its reference run end on the same value. The rows of the model (offset, sndr, ntf, stf, levels, inband_noise), of
+the logic bench, the reset test and the flow have no bench yet and stand on the pending list with their planted
+faults.
 
-The supply figure at tt is 746.0 uA from VDDA and 0.005 uA from the level shifters' and drivers' VDDD, averaged over
+The supply figure at tt is 745.2 uA from VDDA and 0.005 uA from the level shifters' and drivers' VDDD, averaged over
 the frame, and 1.45 uA for the controller. The controller's share is an estimate from OpenSTA's power of the
 synthesized netlist on the typical library, with the activity of the gate-level directed test (make rtl-power).
 
+Two planted faults run in CI and were caught in that run: tests/cases/faults/cascode_bias_diode.patch (the OTA's
+cascode bias device with its gate on its own drain, caught by ota_gain) and
+tests/cases/faults/layout_chopper_phase.patch (an input chopper gate of the drawn buffer on the wrong phase, caught
+by LVS). doc/test_modes.rst holds the dead-path runs (`make dead-paths`, run on commit c474c45 with the fine buffer still a
+schematic, which the patches to input_leg do not touch), doc/crossings.rst the short benches at
+the crossings of the specification's ranges (`make crossings`), and doc/mismatch.rst the block offsets for the
+model (`make mismatch`). None of these three runs in CI.
+
 ### Simulation cost
 
-The whole channel has about 640 transistors, and ngspice spends most of a run evaluating them (93 of 113 s in a
-3-cycle run). A run of one OSR-128 frame with its warm-up is 164 cycles (1312 us). With KLU, trtol raised to 3
-after 30 us and a 20 ns maximum step (doc/failures.rst), the six whole-channel runs of that CI run took 70 to 76
-minutes each, side by side with the other benches: conv128 75.4 minutes at tt, 75.8 at slow and 71.8 at fast,
-modes128 70.4 to 75.2 minutes, about 27 s a cycle. Alone beside each other (signoff sim on commit 6081b2a) the same
-runs took 62 to 67 minutes. The plan assumed 4 to 5 s a cycle. In 7-cycle runs outside CI
-a cycle after start-up had 1,986 accepted time points at tt, most of them on the clock edges, and the first 30 us
-cost about as much as six later cycles. CI runs these six side by side with the other benches, so its time follows
-the longest of them; the benches allow 105 minutes each. A machine with 2 cores would run them three at a time,
-which does not fit CI's 120 minutes.
+The whole channel has about 640 transistors, and ngspice spends most of a run evaluating them. A run of one OSR-128
+frame with its warm-up is 164 cycles (1312 us). The whole-channel decks use KLU, raise trtol to 3 after 30 us and
+keep a 20 ns maximum step (doc/failures.rst). In the CI run above the six whole-channel runs took 82 to 88 minutes
+each, side by side: conv128 about 88 minutes at tt and slow and 87 at fast, modes128 87 minutes at tm = 1 and 82 at
+tm = 2 and 3, about 32 s a cycle. The benches allow 110 minutes each.
+
+Ten cycles after start-up (32 to 112 us), timed with a scratch command bench outside CI on the design of that
+commit with six or seven runs side by side, took 346 s at tt, 390 s at slow and 350 s at fast, and the first 32 us
+took 164 to 214 s. The drawn fine buffer made a cycle dearer than on the schematic (about 2,650 accepted points a
+cycle against 1,984), because of its extracted capacitors. The plan assumed 4 to 5 s a cycle, and CI's aim of 30
+minutes needs about 11 s. CI's time follows the longest whole-channel run, and a machine with 2 cores would run
+them three at a time, which does not fit CI's 120 minutes.
 
 ### Fine buffer layout
 
@@ -84,28 +97,19 @@ mirror is interdigitated ABBA. Every row group sits in its own tap ring. Each de
 in the channel below its row, and metal4 trunks beside the rings join the channels. The two compensation capacitors
 stand on the right, their bottom plates merged into OUT.
 
-The kit's DRC deck finds no error and LVS matches 48 devices and 8 ports (`signoff run signoff/buffer_fine.toml
---only lock,drc,lvs,pex,lef`). Extraction gives 1235 fF of wiring. The schematic no longer carries the estimated wire
+In the CI run above the kit's DRC deck found no error and LVS matched both drawn cells (48 devices and 8 ports in
+buffer_fine) in signoff/buffer_fine.toml. Extraction gives 1235 fF of wiring. The schematic no longer carries the estimated wire
 loads or the 400 fF bottom-plate estimate on OUT, because the extracted netlist has both (OUT reads 39 fF to VSS,
 which includes the metal5 plates). signoff/bitsill.toml gives the block its layout, so every bench that holds it
 simulates the extracted netlist. Magic's netlist holds each finger and dummy as its own transistor (114 against
 the schematic's 48), which made a whole-channel cycle about 40 % dearer, so signoff/bitsill.toml takes it through
 layout/merge_fingers.py, which joins fingers that share all four nets and their length into one device with the
 widths and junction areas added, drops dummies that lie wholly on one net or on the rails, and keeps every
-capacitor. The figures below come from `signoff sim signoff/bitsill.toml BENCH --corner C`,
-one bench and corner at a time, on the extracted buffer with the other blocks as schematics.
-
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| fine_offset, worst of 16 seeds | at most 100 uV | 8.93 uV | 8.77 uV | 12.62 uV |
-| settling | at most 50 uV | 6.9e-5 uV | 2.7e-5 uV | 5.4e-5 uV |
-| fine_stability | at least 45 deg | 63.0 | 64.2 | 61.3 |
-| fine_noise (stretch) | at most 20 nV/rtHz | 19.47 | 17.30 | 22.24 (missed) |
+capacitor. The figures on the extracted buffer are those of the CI run in the table above.
 
 signoff/buffer_fine.toml judges the row fine_offset_drawn on the extracted buffer alone, with the bench's sampling
 switch drawn too (layout/switch_tg.py, 161 um2), because signoff holds a row to the schematic while any block of its
-bench has no layout. Its 16 seeds at tt read at most 8.93 uV against 100 uV in `signoff run -j 2
-signoff/buffer_fine.toml --only lock,drc,lvs,pex,lef,spec,faults`, which passed every check it ran. A planted fault,
+bench has no layout. Its 16 seeds at tt read at most 8.93 uV against 100 uV in the CI run above. A planted fault,
 tests/cases/faults/layout_chopper_phase.patch, wires one input chopper gate to the wrong phase and is caught by LVS.
 
 ## Use
@@ -117,7 +121,7 @@ Two commands do all of the set-up on a fresh machine of this kind, from the repo
 | `make conversion` | builds the controller and runs one whole-channel OSR-128 conversion of +0.75 V at the typical corner, printing its code and its error against the input and the model, in about an hour on one core |
 | `make test` | builds everything, runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make mismatch` | runs the block offset benches of buffer_coarse, ota_fd and the comparator at tt with seeds 1 to 30 and writes doc/mismatch.rst, in about 10 minutes on two cores |
-| `make dead-paths` | runs modes128 at tt in coarse only and fine only mode on copies with a dead coarse or a dead fine path, side by side, and writes doc/test_modes.rst, in about 75 minutes on four cores |
+| `make dead-paths` | runs modes128 at tt in coarse only and fine only mode on copies with a dead coarse or a dead fine path, side by side, and writes doc/test_modes.rst, in about 90 minutes on four cores |
 | `make crossings` | runs the short benches at the four crossings of crossings/crossings.toml and writes doc/crossings.rst, in about 12 minutes on two cores |
 
 The project needs the sign-off command `signoff`, which is installed on these machines and judges every locked row.
