@@ -1,7 +1,8 @@
 """Writes the periodic sources of the hand-run decks as PWL sources, every corner listed up to the stop time.
 
-A periodic pulse source loses its breakpoint at some edges past 244 us (see whole.clock), so these decks take their
-clocks and phases from benches/pulses/*.inc, which this script writes. Run it from the project root after changing
+A periodic pulse source loses its breakpoint at some edges past 244 us, and the run then dies with "timestep too
+small" on that edge. The whole-channel clock comes from source() below, and the hand-run decks take their clocks
+and phases from benches/pulses/*.inc, which this script writes. Run it from the project root after changing
 a source below: python3 -m benches.pulses
 """
 

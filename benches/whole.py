@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 
-from benches import measure
+from benches import measure, pulses
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
@@ -56,13 +56,7 @@ def clock(stop_us):
     A periodic pulse source loses its breakpoint at some edges (248 us is the first), and the run then dies with
     "timestep too small" on that edge, so the corners are written out up to the run's stop time.
     """
-    corners = []
-    for period in range(int(stop_us // CYCLE_US) + 2):
-        start = period * CYCLE_US
-        corners += [f"{start}u 0", f"{start + 0.005:.3f}u {{vddd}}", f"{start + 4}u {{vddd}}",
-                    f"{start + 4.005:.3f}u 0"]
-    lines = [" ".join(corners[index:index + 8]) for index in range(0, len(corners), 8)]
-    return "vclk clk_src 0 pwl(\n+ " + "\n+ ".join(lines) + ")"
+    return pulses.source("vclk", "clk_src", "0", "{vddd}", 0, 0.005, CYCLE_US / 2 - 0.005, CYCLE_US, stop_us)
 
 
 def transient(stop_us):
