@@ -1,15 +1,7 @@
 import os
 import sys
 
-kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
-
-import pya
-import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
-
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("buffer_fine")
+from kit import new_layout, pya
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "psd": (14, 0), "cont": (6, 0), "nwell": (31, 0), "thickox": (44, 0),
@@ -17,7 +9,7 @@ LAYERS = {
     "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
     "m4pin": (50, 2), "m5pin": (67, 2),
 }
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+layout, top, layer = new_layout("buffer_fine", LAYERS)
 
 
 def box(name, x1, y1, x2, y2):

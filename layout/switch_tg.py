@@ -1,21 +1,13 @@
 import os
 import sys
 
-kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
-
-import pya
-import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
-
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("switch_tg")
+from kit import new_layout, pya
 
 LAYERS = {
     "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "thickox": (44, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "m1pin": (8, 2), "m2pin": (10, 2),
 }
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+layout, top, layer = new_layout("switch_tg", LAYERS)
 
 
 def box(name, x1, y1, x2, y2):

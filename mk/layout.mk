@@ -8,7 +8,7 @@ layout: layout-gds build/extracted/buffer_fine_merged.spice
 
 layout-gds: $(LAYOUT_BUILD)/buffer_fine.gds $(LAYOUT_BUILD)/switch_tg.gds
 
-$(LAYOUT_BUILD)/%.gds: layout/%.py
+$(LAYOUT_BUILD)/%.gds: layout/%.py layout/kit.py
 	mkdir -p $(LAYOUT_BUILD)
 	$(PYTHON_EXE) $< $@
 
