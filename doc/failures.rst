@@ -148,6 +148,12 @@ ota_gain without a figure at ss_bcs
    no gain. Seeds 1 to 4 at the same corner read 78.2 to 78.7 dB, and the other crossings 76.1 to 80.8 dB. The
    bench is not mended yet, and the case stands on signoff/pending.
 
+bias_startup not measured at two crossings
+   In the first make crossings run (commit cee0007) bias_start printed start_us of 0.016 and 0.012 us at hot_low and
+   ss_bcs, and signoff sim marked the row not measured, because a figure that far below its 20 us limit reads to it
+   like a missing unit prefix. The bench now lists start_us in as_printed, and the next crossings run measured
+   0.024 and 0.014 us there.
+
 Comparator stuck on its last decision
    The NAND latch loaded the two latch nodes unequally, by state. Equal buffer inverters and a NOR latch fixed it.
 
