@@ -141,7 +141,7 @@ Python needs pytest (requirements.txt).
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, the directed controller test and its planted bugs |
 | crossings/ | the configuration of the crossing corners, which CI does not run |
-| layout/ | the KLayout scripts that draw buffer_fine and switch_tg, and the one that pictures buffer_fine |
+| layout/ | the KLayout scripts that draw buffer_fine and switch_tg with the kit's PCells (layout/kit.py), the one that pictures buffer_fine, and the finger merge of its extracted netlist |
 | doc/ | the design review table, the record of design failures, the generated block offsets and crossings, and the layout picture |
 
 ## Controller
