@@ -1,11 +1,11 @@
 coarse buffer loop gain, unity gain, unloaded and with the sampling load
 
-* supplies and references
+* supplies and references, bias and VOCM from bias_gen as in the channel
 vdd VDDA 0 {vdd}
+xbias VDDA 0 IB1 IB2 VDDA VDDA VDDA VDDA VDDA VDDA vocms bias_gen
 vref vrefs 0 1.0
 rref vrefs VREF 1
 cref VREF 0 100n
-vocms vocms 0 1.4
 von ons 0 {vdd}
 ron ons ON 50
 voff offs 0 0
@@ -18,8 +18,6 @@ vin ins 0 1.0
 * unloaded
 rin1 ins IN1 5k
 cin1 IN1 0 5p
-ibias1 IB1 0 10u
-cib1 IB1 0 100f
 xbuf1 VDDA 0 IB1 IN1 fb1 out1 buffer_coarse
 vbreak1 fb1 out1 dc 0 ac 1
 iinj1 0 fb1 dc 0 ac 0
@@ -27,8 +25,6 @@ iinj1 0 fb1 dc 0 ac 0
 * with the sampling load
 rin2 ins IN2 5k
 cin2 IN2 0 5p
-ibias2 IB2 0 10u
-cib2 IB2 0 100f
 xbuf2 VDDA 0 IB2 IN2 fb2 out2 buffer_coarse
 vbreak2 fb2 out2 dc 0 ac 1
 iinj2 0 fb2 dc 0 ac 0

@@ -1,11 +1,11 @@
 fine buffer loop gain, unity gain, both chopper states, unloaded and with the sampling load
 
-* supplies and references
+* supplies and references, bias and VOCM from bias_gen as in the channel
 vdd VDDA 0 {vdd}
+xbias VDDA 0 IB1 IB2 IB3 IB4 VDDA VDDA VDDA VDDA vocms bias_gen
 vref vrefs 0 1.0
 rref vrefs VREF 1
 cref VREF 0 100n
-vocms vocms 0 1.4
 von ons 0 {vdd}
 ron ons ON 50
 voff offs 0 0
@@ -18,8 +18,6 @@ vin ins 0 1.0
 * CH high, unloaded
 rin1 ins IN1 5k
 cin1 IN1 0 5p
-ibias1 IB1 0 10u
-cib1 IB1 0 100f
 xbuf1 VDDA 0 IB1 IN1 fb1 out1 ON OFF buffer_fine
 vbreak1 fb1 out1 dc 0 ac 1
 iinj1 0 fb1 dc 0 ac 0
@@ -27,8 +25,6 @@ iinj1 0 fb1 dc 0 ac 0
 * CH high, with the sampling load
 rin2 ins IN2 5k
 cin2 IN2 0 5p
-ibias2 IB2 0 10u
-cib2 IB2 0 100f
 xbuf2 VDDA 0 IB2 IN2 fb2 out2 ON OFF buffer_fine
 vbreak2 fb2 out2 dc 0 ac 1
 iinj2 0 fb2 dc 0 ac 0
@@ -53,8 +49,6 @@ xsr2 right2 VOCM2 ON OFF VDDA 0 switch_tg
 * CHB high, unloaded
 rin3 ins IN3 5k
 cin3 IN3 0 5p
-ibias3 IB3 0 10u
-cib3 IB3 0 100f
 xbuf3 VDDA 0 IB3 IN3 fb3 out3 OFF ON buffer_fine
 vbreak3 fb3 out3 dc 0 ac 1
 iinj3 0 fb3 dc 0 ac 0
@@ -62,8 +56,6 @@ iinj3 0 fb3 dc 0 ac 0
 * CHB high, with the sampling load
 rin4 ins IN4 5k
 cin4 IN4 0 5p
-ibias4 IB4 0 10u
-cib4 IB4 0 100f
 xbuf4 VDDA 0 IB4 IN4 fb4 out4 OFF ON buffer_fine
 vbreak4 fb4 out4 dc 0 ac 1
 iinj4 0 fb4 dc 0 ac 0

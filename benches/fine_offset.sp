@@ -1,15 +1,13 @@
 fine buffer residual offset with the choppers running
 
-* supplies and references
+* supplies and references, bias and VOCM from bias_gen as in the channel
 vdd VDDA 0 {vdd}
-vocms vocms 0 1.4
+xbias VDDA 0 IB VDDA VDDA VDDA VDDA VDDA VDDA VDDA vocms bias_gen
 rocm vocms VOCM 1k
 von ons 0 {vdd}
 ron ons ON 50
 voff offs 0 0
 roff offs OFF 50
-ibias IB 0 10u
-cib IB 0 100f
 vin ins 0 1.0
 rin ins IN 5k
 cin IN 0 5p

@@ -7,17 +7,13 @@ input leg settling after a 1.0 V step at the rise of PH1
 .param vstart=0.5
 .param vfinal=1.5
 
-* supplies and references
+* supplies and references, bias and VOCM from bias_gen as in the channel
 vdd VDDA 0 {vdd}
+xbias VDDA 0 IBC IBF VDDA VDDA VDDA VDDA VDDA VDDA vocms bias_gen
 vref vrefs 0 1.0
 rref vrefs VREF 1
 cref VREF 0 100n
-vocms vocms 0 1.4
 rocm vocms VOCM 1k
-ibc IBC 0 10u
-cibc IBC 0 100f
-ibf IBF 0 10u
-cibf IBF 0 100f
 
 * input step through the electrode impedance
 vin ins 0 pulse({vstart} {vfinal} 4.02u 5n 5n 10u 20u)
