@@ -30,6 +30,10 @@ def prepare(path, tm):
     library = "build/rtl/bitsill_ctrl_cosim.so"
     (folder / library).parent.mkdir(parents=True)
     subprocess.run(["cp", str(ROOT / library), str(folder / library)], check=True)
+
+    # the drawn fine buffer and its merged netlist, which the channel simulates
+    for built in ["build/gds", "build/extracted"]:
+        subprocess.run(["cp", "-r", str(ROOT / built), str(folder / built)], check=True)
     patch = (ROOT / PATCHES[path]).read_text()
     subprocess.run(["patch", "-p1", "--quiet"], input=patch, text=True, cwd=folder, check=True)
     return folder
@@ -93,7 +97,9 @@ Dead-path runs
 from tests/cases/dead_paths to each copy, and runs modes128 at the tt corner with
 ``signoff sim signoff/bitsill.toml modes128 --corner tt --at tm=N`` in each copy, all side by side.
 The dead coarse path holds the coarse enable switch of input_leg open, and the dead fine path holds
-the fine enable switch open. The input is +0.75 V, so the healthy word is near 24576, and a mode
+the fine enable switch open. The fine buffer is its extracted layout with the fingers merged, as in
+every whole-channel bench, while input_leg stays a schematic, so the patches reach what is simulated.
+The input is +0.75 V, so the healthy word is near 24576, and a mode
 reads right within the test_modes limit of {LIMIT_MV} mV. The table below was made on commit
 {commit}.
 
