@@ -143,7 +143,7 @@ the pending list (signoff/pending).
      - Serious
      - VOCM is half of VDDA, the middle of the output range at every corner, and the NMOS cascodes take a replica
        bias that tracks the sinks' vdsat. ota_gain and ota_loop take IB and VOCM from bias_gen, and ota_loop injects
-       current as well as voltage at its loop break. The buffer benches still take an ideal 10 uA, because fine_loop
-       fed by bias_gen found no operating point at slow.
+       current as well as voltage at its loop break. The buffer benches (coarse_loop, fine_loop, settle, fine_offset
+       and fine_noise) take IB and VOCM from bias_gen too.
      - ota_gain at every corner over 0.6 V per side, and the planted fault
        tests/cases/faults/cascode_bias_diode.patch, which it must catch

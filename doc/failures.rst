@@ -140,13 +140,19 @@ OTA benches without an operating point under bias_gen
    With VOCM from the divider, the 1e10 ohm CMFB dividers of ota_gain and ota_loop let the operating point fail
    or land on a solution with nodes below ground at slow. A behavioural source now holds the CMFB relation through
    the 1e12 H choke, and nodesets near the working point start every operating point. fine_loop fed by bias_gen
-   still failed at slow in the same way, so the buffer benches keep their ideal bias.
+   still failed at slow in the same way on commit 029c2f8, so the buffer benches kept their ideal bias for a while.
+   On commit 9e6d98b, with the drawn fine buffer, fine_loop, coarse_loop, settle, fine_offset (16 seeds) and
+   fine_noise all found their operating points under bias_gen at tt, slow and fast (signoff sim), and they now take
+   IB and VOCM from it.
 
 ota_gain without a figure at ss_bcs
    In make crossings on commit 029c2f8, the nominal ota_gain run at ss_bcs (ss, -20 C, 3.0 V, passives at bcs)
-   found the operating point at -0.6 V per side on bias_gen's zero-current state, with VOCM at -0.62 V, and printed
-   no gain. Seeds 1 to 4 at the same corner read 78.2 to 78.7 dB, and the other crossings 76.1 to 80.8 dB. The
-   bench is not mended yet, and the case stands on signoff/pending.
+   found its operating point at -0.6 V per side with the OTA's outputs near ground and VOCM at -0.62 V, one of the
+   solutions that the bench's ideal closures admit, and printed no gain. It was first read as bias_gen's
+   zero-current state, but a probe of the same deck on commit 8f145e1 found bias_gen's gates where they sit in
+   the working state. Seeds 1 to 4 at the same corner read 78.2 to 78.7 dB. Nodesets on the bias, cascode and
+   CMFB nodes now start every operating point near the working one, and the run at ss_bcs reads 78.5 dB
+   (signoff sim on commit 9e6d98b), with the figures at tt, slow and fast unchanged.
 
 bias_startup not measured at two crossings
    In the first make crossings run (commit cee0007) bias_start printed start_us of 0.016 and 0.012 us at hot_low and
