@@ -8,9 +8,8 @@ vdddana vddd_ana 0 pwl(0 0 1u {vddd})
 vvddsense vdd_sense 0 {vdd}
 vvdddsense vddd_sense 0 {vddd}
 
-* bias_gen sink, ramped with the supply so that IB is not pulled below ground at the start
-ibias IB 0 pwl(0 0 1u 10u)
-xcib IB 0 cparasitic c=100f
+* bias as in the channel, spare sinks on VDDA
+xbias VDDA 0 VDDA VDDA VDDA VDDA VDDA VDDA VDDA IB vocm bias_gen
 
 * clock rising at 0 and the comparator stand-in, from benches/pulses.py
 .include $ROOT/benches/pulses/ctrl_cosim.inc

@@ -2,14 +2,7 @@ modulator_dc: modulator at dc inputs, fraction of ones against (1 + u)/2
 
 * supplies, bias and references
 vsup VDDA 0 {vdd}
-ibias1 IB1 0 10u
-ibias2 IB2 0 10u
-ibias3 IB3 0 10u
-cib1 IB1 0 100f
-cib2 IB2 0 100f
-cib3 IB3 0 100f
-vocmsrc VOCMS 0 1.4
-rocm VOCMS VOCM 1k
+xbias VDDA 0 IB1 IB2 IB3 VDDA VDDA VDDA VDDA VDDA VOCM bias_gen
 vrefsrc VREFS 0 1.0
 rref VREFS VREF 1
 cref VREF 0 100n
@@ -50,7 +43,7 @@ xmod VDDA 0 IB1 IB2 IB3 VOCM VREF SAMPP SAMPN PH1 PH1B PH1D PH1DB PH2 PH2B PH2D 
 
 * the cmfb control nodes only see capacitors, so they start at the settled value of the
 * ota_gain run at tt; the comparator starts from a defined state instead of a metastable one
-.ic v(xmod.xint1.xota.vcmc)=0.898 v(xmod.xint2.xota.vcmc)=0.898 v(q)=0 v(qb)={vdd}
+.ic v(xmod.xint1.xota.vcmc)=0.883 v(xmod.xint2.xota.vcmc)=0.883 v(q)=0 v(qb)={vdd}
 
 .control
 save q xmod.v1p xmod.v1n xmod.v2p xmod.v2n
