@@ -65,8 +65,8 @@ synthesized netlist on the typical library, with the activity of the gate-level 
 Two planted faults run in CI and were caught in that run: tests/cases/faults/cascode_bias_diode.patch (the OTA's
 cascode bias device with its gate on its own drain, caught by ota_gain) and
 tests/cases/faults/layout_chopper_phase.patch (an input chopper gate of the drawn buffer on the wrong phase, caught
-by LVS). doc/test_modes.rst holds the dead-path runs (`make dead-paths`, run on commit c474c45 with the fine buffer still a
-schematic, which the patches to input_leg do not touch), doc/crossings.rst the short benches at
+by LVS). doc/test_modes.rst holds the dead-path runs (`make dead-paths`, run on commit a56cb82 with the extracted fine
+buffer, in 71 minutes on four cores), doc/crossings.rst the short benches at
 the crossings of the specification's ranges (`make crossings`), and doc/mismatch.rst the block offsets for the
 model (`make mismatch`). None of these three runs in CI.
 
