@@ -233,3 +233,51 @@ Whole-channel cycle 40 % dearer on the extracted core
 Two layout builds at once
    Two copies that ran make layout at the same time failed in the kit's PCell library, which writes and removes
    /tmp/bondpad_code_pre.py while it loads. Layout builds run one at a time.
+
+switching events a cycle
+------------------------
+
+Fewer events in clock_gen and buffer_timing
+   A whole-channel cycle has about 2,700 accepted points at tt, and the aim was to cut the distinct switching
+   instants of clock_gen and buffer_timing. In a trial version of the two cells, which was not kept, PH1D and PH2D
+   followed PH1 and PH2 by four gate delays (0.7 to 0.8 ns) instead of a starved stage of about 12 ns. Only the
+   pull-ups of the non-overlap stages were starved, so each CLK edge gave one cluster of events and a second one
+   about 25 ns later, and the ramp resets took about 1 ns. The timing runs were 10 cycles from 32 to 112 us of the
+   whole channel at 0.75 V, a scratch command bench outside CI run with signoff sim, against the same bench on the
+   cells kept (commit 8f145e1). CPU seconds depend on the other runs that shared the machine, so the points are the
+   firmer figure.
+
+   ====== ============== ============= =========== ========== ===============================
+   Corner Base s a cycle New s a cycle Base points New points Largest int1 and int2 change
+   ====== ============== ============= =========== ========== ===============================
+   tt     27.6           31.0          2,720       2,502      0.040 mV and 0.105 mV
+   slow   27.2           28.3          2,728       2,504      0.004 mV and 0.006 mV
+   fast   31.3           25.4          2,646       2,446      0.006 mV and 0.007 mV
+   ====== ============== ============= =========== ========== ===============================
+
+   The changes compare both integrators' outputs at the end of each PH2 with the cells kept, at tt over 52 cycles to
+   440 us (20 of them in the first frame), and at slow and fast over 22 warm-up cycles. No comparator decision
+   differed. At every corner PH1D and PH2D fell after PH1 and PH2, LATCH was high from the fall of PH1 to the fall
+   of PH2, and PH2 rose 26 to 30 ns after LATCH (28 to 33 ns with the cells kept). The end of ENC and the start of
+   ENF came 20 ns later after PH1D than before. In a block bench of the two cells with 0.2 pF on each phase, PH1 and
+   PH2 reached 10 % of VDDA 0.5 to 0.6 ns before PH1D and PH2D left 90 %, against 13 to 15 ns before. The gain is 7
+   to 8 % of the points, below the 15 % that would justify the change and with a phase margin cut from about 14 ns
+   to under 1 ns, so the cells were kept as they are. Each remaining cluster still costs about 100 to 700 points,
+   because the integrators and the comparator respond to every phase edge, and the 20 ns maximum step alone sets 400
+   points a cycle.
+
+   Three earlier versions failed:
+
+   - All non-overlaps from gate delays, about 1 ns, with the regenerative thresholds of the last item. Points fell
+     to 2,089 a cycle at tt, but PH2 then rose about 1 ns after LATCH, while the comparator was still regenerating,
+     and the step of int2 entered the decision. In the warm-up 11 of 22 decisions differed from the cells kept.
+   - The same with about 25 ns after PH1D falls only (2,362 points a cycle at tt). PH1 rose only 1 ns after RSTI
+     fell at the controller, with level_up still to pass it on. int1 lost charge at the start of the frame's second
+     cycle (106 mV against 169 mV), which points to both reset switches closed for a moment, and 6 of 20 frame
+     decisions differed. The final trial kept the wait after PH2D falls for that reason, because the controller's
+     outputs change on the rising CLK edge.
+   - Regenerative ramp thresholds, a pmos from the threshold inverter's output back onto its ramp (and on k1). With
+     a 1u/0.4u pmos a block run stopped with "timestep too small" at node ib as the ramp reached VDDA. With 1u/2u
+     the whole channel at tt stopped at 329.48 us, on the coarse ramp's crossing in the first frame, after twice the
+     Newton iterations a point of the cells kept from 112 us. The plain threshold inverters stay, with their slow
+     crossing.
