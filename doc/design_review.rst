@@ -127,7 +127,8 @@ the pending list (signoff/pending).
      - trtol is raised to 3 after start-up with a 20 ns maximum step, and the pins that leave the IP are driven by a
        dac_bridge with 1 ns edges into a 10 fF load. Real gates stay on the five outputs that drive level_up. The
        cells keep their switching events, because every run with Schmitt-trigger thresholds or a looser set-up
-       stopped at a ramp threshold or a phase edge.
+       stopped at a ramp threshold or a phase edge, and a trial with one cluster of events fewer on each CLK edge
+       cut only 7 to 8 % of the points a cycle while shrinking the gap between PH1 and PH1D to under 1 ns.
      - conv128 and modes128 in CI; the 10-cycle timing runs and the cost per run in the README
    * - C5
      - No block was run at the crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at
