@@ -232,18 +232,12 @@ vdacp DACP 0 dc 1.0 ac 0.5
 vdacn DACN 0 dc 0 ac 0.5 180
 
 * the ideal closures below also admit solutions with nodes under ground, so every operating
-* point starts from a guess near the working one. the bias and cmfb nodes are guessed too,
-* because without them the run at ss, 3.0 V, -20 C with bcs passives fell to a state with
-* VOCM at -0.62 V at -0.6 V per side
+* point starts from a guess near the working one
 .param swing=0
 .nodeset v(VOCM)={vdd / 2} v(OUTP)={vdd / 2 + swing} v(OUTN)={vdd / 2 - swing}
 + v(INP)={vdd / 2 - 0.5} v(INN)={vdd / 2 - 0.5} v(xota.tail)={vdd / 2 + 0.4}
 + v(xota.folda)=0.4 v(xota.foldb)=0.4 v(xota.vcmc)=1.0
 + v(xbias.ngate)=1.0 v(xbias.pgate)={vdd - 1.5} v(IB)={vdd - 1.1}
-+ v(xota.vbn)=1.0 v(xota.vbnc)=1.4 v(xota.vbnx)=0.4 v(xota.vbpc)={vdd - 1.6}
-+ v(xota.topa)={vdd - 0.35} v(xota.topb)={vdd - 0.35} v(xota.cstp)=1.0 v(xota.cstn)=1.0
-+ v(xota.csbp)={vdd / 2 + swing} v(xota.csbn)={vdd / 2 - swing}
-+ v(CMH)=1.0 v(FBP)={vdd / 2 - 0.5} v(FBN)={vdd / 2 - 0.5}
 
 * dc closure of the integrator through 1e12 H. the 0.5 V shift puts the summing node
 * 0.5 V below the outputs as in operation, and unequal shifts set the output swing

@@ -151,8 +151,14 @@ ota_gain without a figure at ss_bcs
    solutions that the bench's ideal closures admit, and printed no gain. It was first read as bias_gen's
    zero-current state, but a probe of the same deck on commit 8f145e1 found bias_gen's gates where they sit in
    the working state. Seeds 1 to 4 at the same corner read 78.2 to 78.7 dB. Nodesets on the bias, cascode and
-   CMFB nodes now start every operating point near the working one, and the run at ss_bcs reads 78.5 dB
-   (signoff sim on commit 9e6d98b), with the figures at tt, slow and fast unchanged.
+   CMFB nodes gave 78.5 dB at ss_bcs and the same figures at tt, slow and fast (signoff sim on commit 9e6d98b), but
+   in the CI run of commit 11ee415 the planted fault cascode_bias_diode then gave no figure either, its operating
+   point at -0.6 V per side landing off its swing at tt, so signoff counted the fault as not caught. Three
+   variants of the nodesets (without the cascode guesses, with VBNC only, with VBNX only) and three solver options
+   each left one of the two cases without a figure. The bench was returned to its earlier nodesets, which give the
+   fault 52.4, 51.6 and 53.4 dB at tt, slow and fast, and the ss_bcs case stands on signoff/pending. An operating
+   point reached by continuation (a DC sweep of the swing) would remove the bench's false solutions, and is not
+   built yet.
 
 bias_startup not measured at two crossings
    In the first make crossings run (commit cee0007) bias_start printed start_us of 0.016 and 0.012 us at hot_low and
@@ -281,3 +287,9 @@ Fewer events in clock_gen and buffer_timing
      the whole channel at tt stopped at 329.48 us, on the coarse ramp's crossing in the first frame, after twice the
      Newton iterations a point of the cells kept from 112 us. The plain threshold inverters stay, with their slow
      crossing.
+
+fine_offset_drawn without a bias_gen
+   In the CI run of commit 11ee415 every seed of fine_offset_drawn stopped with "unknown subckt bias_gen", because
+   signoff/buffer_fine.toml shares the fine_offset deck, which now takes bias_gen, and lists only the drawn cells.
+   Its bench now runs benches/fine_offset_alone.sp, the same circuit and measurement (benches/fine_offset.inc) with
+   an ideal 10 uA and VOCM at half of VDDA, and reads 8.93 uV at tt over 16 seeds (signoff sim).
