@@ -293,3 +293,12 @@ fine_offset_drawn without a bias_gen
    signoff/buffer_fine.toml shares the fine_offset deck, which now takes bias_gen, and lists only the drawn cells.
    Its bench now runs benches/fine_offset_alone.sp, the same circuit and measurement (benches/fine_offset.inc) with
    an ideal 10 uA and VOCM at half of VDDA, and reads 8.93 uV at tt over 16 seeds (signoff sim).
+
+Buffer benches reach their operating point by the transient fallback
+   With IB and VOCM from bias_gen, the operating points of fine_loop, fine_noise, fine_offset and settle fail gmin
+   and source stepping and are reached by ngspice's transient fallback, which signoff notes in the CI run of commit
+   11ee415. With the ideal 10 uA the same benches converged by gmin stepping. The figures agree with the ideal-bias
+   runs (fine_stability 64.6 against 64.2 deg at slow, fine_offset and fine_noise within a few percent), so the
+   fallback settles on the working state. Nodesets on bias_gen's gates, and on its gates and the four IB nodes,
+   did not change this in fine_loop at slow (signoff sim outside CI). Guesses for the buffers' internal nodes are
+   not tried yet.
