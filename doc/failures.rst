@@ -298,7 +298,7 @@ Buffer benches reach their operating point by the transient fallback
    With IB and VOCM from bias_gen, the operating points of fine_loop, fine_noise, fine_offset and settle fail gmin
    and source stepping and are reached by ngspice's transient fallback, which signoff notes in the CI run of commit
    11ee415. With the ideal 10 uA the same benches converged by gmin stepping. The figures agree with the ideal-bias
-   runs (fine_stability 64.6 against 64.2 deg at slow, fine_offset and fine_noise within a few percent), so the
-   fallback settles on the working state. Nodesets on bias_gen's gates, and on its gates and the four IB nodes,
+   runs (fine_stability 64.6 against 64.2 deg at slow, fine_noise 19.5, 17.7 and 21.5 against 19.6, 17.4 and
+   22.4 nV/rtHz at tt, slow and fast), so the fallback appears to settle on the working state. Nodesets on bias_gen's gates, and on its gates and the four IB nodes,
    did not change this in fine_loop at slow (signoff sim outside CI). Guesses for the buffers' internal nodes are
    not tried yet.
