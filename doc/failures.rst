@@ -300,5 +300,6 @@ Buffer benches reach their operating point by the transient fallback
    11ee415. With the ideal 10 uA the same benches converged by gmin stepping. The figures agree with the ideal-bias
    runs (fine_stability 64.6 against 64.2 deg at slow, fine_noise 19.5, 17.7 and 21.5 against 19.6, 17.4 and
    22.4 nV/rtHz at tt, slow and fast), so the fallback appears to settle on the working state. Nodesets on bias_gen's gates, and on its gates and the four IB nodes,
-   did not change this in fine_loop at slow (signoff sim outside CI). Guesses for the buffers' internal nodes are
-   not tried yet.
+   did not change this in fine_loop at slow (signoff sim outside CI). In hand runs of that deck, guesses for 12 of
+   the fine buffer's 22 internal nodes did not help either, while guesses for all 22, rounded to 0.1 V from the
+   fallback's solution, let the operating point converge at once. The benches do not carry such guesses yet.
