@@ -26,24 +26,25 @@ scale is ±1.0 V differential about a 1.0 V common mode.
 ## Results
 
 The figures below come from the run of `signoff run signoff/bitsill.toml` that .ci/run made on a clean clone of
-commit 0e6ea88 on 2026-12-23, with an empty HOME. .ci/run exited 0 after 5342 s (89 minutes) on this machine's 8
-cores. signoff/bitsill.toml ended in SIGNOFF OPEN, with every failure on signoff/pending, and
+commit 07a3338 on 2026-12-24, with an empty HOME. .ci/run exited 0 after 5508 s (92 minutes) on this machine's 8
+cores, of which its first 15 minutes shared the machine with a `make crossings` run on two cores. signoff/bitsill.toml ended in SIGNOFF OPEN, with every failure on signoff/pending, and
 signoff/buffer_fine.toml in SIGNOFF PASS. The fine buffer is drawn, so every bench that holds it simulates its
-extracted netlist with the fingers merged (see below). The other blocks are schematics with the kit's junction
+extracted netlist with the fingers merged (see below). Every block bench takes IB and VOCM from bias_gen, as the
+channel does, except fine_offset_drawn, whose bench may hold drawn blocks only. The other blocks are schematics with the kit's junction
 areas and estimated wire and plate loads. signoff marks every row "met on the schematic" while any block of its
 bench has no layout.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| fine_offset, worst of 16 seeds, choppers running | at most 100 uV | 12.7 uV | 12.6 uV | 16.2 uV | extracted fine buffer |
-| settling, after a 1.0 V step | at most 50 uV | 1.6e-5 uV | 3.8e-5 uV | 7.6e-5 uV | extracted fine buffer |
+| fine_offset, worst of 16 seeds, choppers running | at most 100 uV | 10.8 uV | 11.0 uV | 15.4 uV | extracted fine buffer |
+| settling, after a 1.0 V step | at most 50 uV | 7.4e-4 uV | 0.023 uV | 5.8e-5 uV | extracted fine buffer |
 | ota_gain, worst of five points over ±0.6 V per side, bias_gen's bias | at least 66 dB | 80.5 dB | 79.3 dB | 81.2 dB | schematic |
-| coarse_stability | at least 45 deg | 83.5 | 84.1 | 82.7 | schematic |
-| fine_stability, both chopper states, unloaded and loaded | at least 45 deg | 63.0 | 64.2 | 61.3 | extracted fine buffer |
+| coarse_stability | at least 45 deg | 83.5 | 84.2 | 82.1 | schematic |
+| fine_stability, both chopper states, unloaded and loaded | at least 45 deg | 63.0 | 64.6 | 60.3 | extracted fine buffer |
 | ota_stability, voltage and current injection | at least 45 deg | 83.2 | 83.7 | 82.6 | schematic |
 | ota_cm_stability | at least 45 deg | 84.7 | 84.7 | 84.7 | schematic |
 | bias_startup, worst of a 1 us and a 1 ms ramp | at most 20 us | 0.039 us | 0.042 us | 0.031 us | schematic |
-| fine_noise (stretch), unchopped .noise at 15.6 kHz | at most 20 nV/rtHz | 19.6 | 17.4 | 22.4 (missed) | extracted fine buffer, estimate |
+| fine_noise (stretch), unchopped .noise at 15.6 kHz | at most 20 nV/rtHz | 19.5 | 17.7 | 21.5 (missed) | extracted fine buffer, estimate |
 | conversion, OSR-128 conversion of +0.75 V | at most 14.6 mV | 0.03 mV | 0.03 mV | 0.27 mV | transistors |
 | model_agreement, the same conversion against the model | at most 9.7 mV | 0.24 mV | 0.24 mV | 0.49 mV | transistors and model |
 | supply_current, analog and logic | at most 1100 uA | 746.6 uA | | | transistors, controller estimated |
@@ -54,7 +55,8 @@ The conversion of +0.75 V should read 24576. The channel read 24577 at tt and sl
 with the OTA gain of ota_gain at the same corner, read 24569 at every corner. In the test modes the shorted inputs
 read 0 (tm = 1), and coarse only and fine only both read 24577 (tm = 2 and 3). The settling figure lies below the
 simulator's resolution: the fine buffer settles with a time constant near 20 ns over 2.9 us, and the step run and
-its reference run end on the same value. The rows of the model (offset, sndr, ntf, stf, levels, inband_noise), of
+its reference run end within a few hundredths of a microvolt. The operating points of the fine buffer's benches
+are reached by ngspice's transient fallback since they take bias_gen, which signoff notes (doc/failures.rst). The rows of the model (offset, sndr, ntf, stf, levels, inband_noise), of
 the logic bench, the reset test and the flow have no bench yet and stand on the pending list with their planted
 faults.
 
@@ -67,16 +69,18 @@ cascode bias device with its gate on its own drain, caught by ota_gain) and
 tests/cases/faults/layout_chopper_phase.patch (an input chopper gate of the drawn buffer on the wrong phase, caught
 by LVS). doc/test_modes.rst holds the dead-path runs (`make dead-paths`, run on commit a56cb82 with the extracted fine
 buffer, in 71 minutes on four cores), doc/crossings.rst the short benches at
-the crossings of the specification's ranges (`make crossings`), and doc/mismatch.rst the block offsets for the
+the crossings of the specification's ranges (`make crossings` on 07a3338, every row met except ota_gain at ss_bcs,
+which gives no figure and is listed on signoff/pending), and doc/mismatch.rst the block offsets for the
 model (`make mismatch`). None of these three runs in CI.
 
 ### Simulation cost
 
 The whole channel has about 640 transistors, and ngspice spends most of a run evaluating them. A run of one OSR-128
 frame with its warm-up is 164 cycles (1312 us). The whole-channel decks use KLU, raise trtol to 3 after 30 us and
-keep a 20 ns maximum step (doc/failures.rst). In the CI run above the six whole-channel runs took 82 to 88 minutes
-each, side by side: conv128 about 88 minutes at tt and slow and 87 at fast, modes128 87 minutes at tm = 1 and 82 at
-tm = 2 and 3, about 32 s a cycle. The benches allow 110 minutes each.
+keep a 20 ns maximum step (doc/failures.rst). In the CI run above the six whole-channel runs took 83 to 89 minutes
+each, side by side: conv128 89 minutes at tt and slow and 87 at fast, modes128 88 minutes at tm = 1 and 83 at
+tm = 2 and 3, about 32 s a cycle. The benches allow 110 minutes each. A trial of clock_gen and buffer_timing with
+fewer switching clusters cut only 7 to 8 % of the points a cycle and was not kept (doc/failures.rst).
 
 Ten cycles after start-up (32 to 112 us), timed with a scratch command bench outside CI on the design of that
 commit with six or seven runs side by side, took 346 s at tt, 390 s at slow and 350 s at fast, and the first 32 us
@@ -109,7 +113,9 @@ capacitor. The figures on the extracted buffer are those of the CI run in the ta
 
 signoff/buffer_fine.toml judges the row fine_offset_drawn on the extracted buffer alone, with the bench's sampling
 switch drawn too (layout/switch_tg.py, 161 um2), because signoff holds a row to the schematic while any block of its
-bench has no layout. Its 16 seeds at tt read at most 8.93 uV against 100 uV in the CI run above. A planted fault,
+bench has no layout. That bench (benches/fine_offset_alone.sp) shares the circuit and measurement of fine_offset
+but takes an ideal 10 uA and VOCM at half of VDDA. Its 16 seeds at tt read at most 8.93 uV against 100 uV in the CI
+run above. A planted fault,
 tests/cases/faults/layout_chopper_phase.patch, wires one input chopper gate to the wrong phase and is caught by LVS.
 
 ## Use
