@@ -145,6 +145,7 @@ the pending list (signoff/pending).
      - VOCM is half of VDDA, the middle of the output range at every corner, and the NMOS cascodes take a replica
        bias that tracks the sinks' vdsat. ota_gain and ota_loop take IB and VOCM from bias_gen, and ota_loop injects
        current as well as voltage at its loop break. The buffer benches (coarse_loop, fine_loop, settle, fine_offset
-       and fine_noise) take IB and VOCM from bias_gen too.
+       and fine_noise) take IB and VOCM from bias_gen too, except the bench of fine_offset_drawn, which may hold
+       drawn blocks only and takes an ideal 10 uA (benches/fine_offset_alone.sp).
      - ota_gain at every corner over 0.6 V per side, and the planted fault
        tests/cases/faults/cascode_bias_diode.patch, which it must catch
