@@ -18,7 +18,7 @@ def ota_gain():
     env = whole.environment()
     text = "\n".join(["ota gain for the model", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
                       whole.BLOCK_OPTIONS, body, ""])
-    printed = whole.run("ota_gain", text, minutes=10)
+    printed = whole.run("ota_gain", text)
     return measure.figures(printed, ["gain_db"])["gain_db"]
 
 
@@ -30,7 +30,7 @@ def controller_current():
         raise RuntimeError("build/rtl has no gate netlist or activity: run make all first")
     liberty = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
     result = subprocess.run(["sta", "-no_init", "-exit", "rtl/power.tcl"], cwd=whole.ROOT, capture_output=True,
-                            text=True, timeout=300, env=os.environ | {"RTL_LIBERTY": liberty, "RTL_VCD": str(vcd)})
+                            text=True, env=os.environ | {"RTL_LIBERTY": liberty, "RTL_VCD": str(vcd)})
     if result.returncode != 0:
         raise RuntimeError(f"sta failed: {result.stderr.strip()[-300:]}")
     return measure.figures(result.stdout, ["ctrl_ua"])["ctrl_ua"]
@@ -38,7 +38,7 @@ def controller_current():
 
 def main():
     gain_db = ota_gain()
-    code, tag, values = whole.frame("channel", VIN, tm=0)
+    code, tag, values, counts = whole.frame("channel", VIN, tm=0)
     if tag != 0:
         raise RuntimeError(f"the word is tagged with mode {tag}, not normal")
     volts = code / 2 ** 15
@@ -56,6 +56,8 @@ def main():
         print(f"{part} = {values[part]:.3f}")
     print(f"controller_ua = {controller_ua:.3f}")
     print(f"supply_ua = {supply:.3f}")
+    for counter, count in counts.items():
+        print(f"{counter} = {count:.0f}")
 
 
 if __name__ == "__main__":

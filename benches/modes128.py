@@ -23,12 +23,14 @@ def main():
     if tm not in EXPECTED:
         raise RuntimeError(f"tm must be 1, 2 or 3, not {os.environ.get('SIGNOFF_TM')!r}")
     tm = int(tm)
-    code, tag, _ = whole.frame("channel", VIN, tm)
+    code, tag, _, counts = whole.frame("channel", VIN, tm)
     if tag != tm:
         raise RuntimeError(f"the word is tagged with mode {tag}, not {tm}")
     print(f"mode {tm} reads {READS[tm]}")
     print(f"code = {code}")
     print(f"mode_error_mv = {measure.error_mv(code / 2 ** 15, EXPECTED[tm]):.4f}")
+    for counter, count in counts.items():
+        print(f"{counter} = {count:.0f}")
 
 
 if __name__ == "__main__":

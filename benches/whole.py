@@ -3,8 +3,10 @@
 import os
 import pathlib
 import re
+import signal
 import subprocess
 import sys
+import time
 
 from benches import measure, pulses
 
@@ -41,13 +43,18 @@ def environment():
 CHANNEL_OPTIONS = ".option method=gear reltol=1e-4 klu"
 BLOCK_OPTIONS = ".option method=gear reltol=1e-4"
 
-# ngspice drops trtol to 1 when XSPICE devices are present; it is raised to 3 once the supplies and the bias
-# have settled, in the quiet middle of a PH2, which cuts the iterations by about a quarter
+# ngspice drops trtol to 1 when XSPICE devices are present; it is raised once the supplies and the bias have
+# settled, in the quiet middle of a PH2
 SETTLED_US = 30
+TRTOL = 3
 MAX_STEP = "20n"
 
-# the bench limit in signoff/bitsill.toml is a few minutes longer
-RUN_MINUTES = 105
+# the run pauses every ten cycles to report how far it has got and what it has cost
+PROGRESS_US = 10 * CYCLE_US
+COUNTERS = {"Transient iterations": "iterations", "Accepted timepoints": "accepted",
+            "Rejected timepoints": "rejected"}
+PROGRESS = re.compile(r"^progress at (\S+) us$")
+COUNTER = re.compile(r"^(" + "|".join(COUNTERS) + r") = (\d+)$")
 
 
 def clock(stop_us):
@@ -59,10 +66,19 @@ def clock(stop_us):
     return pulses.source("vclk", "clk_src", "0", "{vddd}", 0, 0.005, CYCLE_US / 2 - 0.005, CYCLE_US, stop_us)
 
 
-def transient(stop_us):
-    """Control lines of a whole-channel transient to stop_us, with trtol raised after start-up."""
-    return "\n".join([f"stop when time > {SETTLED_US}u", f"tran 100n {stop_us}u 0 {MAX_STEP}",
-                      "set xtrtol=3", "delete all", "resume"])
+def transient(stop_us, trtol=TRTOL):
+    """Control lines of a whole-channel transient to stop_us, with trtol raised after start-up and a pause
+    every PROGRESS_US that prints the time reached and ngspice's counts so far."""
+    marks = [SETTLED_US] + list(range(PROGRESS_US, stop_us, PROGRESS_US)) + [stop_us]
+    lines = [f"stop when time > {SETTLED_US}u", f"tran 100n {stop_us}u 0 {MAX_STEP}", f"set xtrtol={trtol}"]
+    for index, mark in enumerate(marks):
+        if index:
+            lines += ["delete all"]
+            if mark < stop_us:
+                lines += [f"stop when time > {mark}u"]
+            lines += ["resume"]
+        lines += [f'echo "progress at {mark} us"', "rusage traniter accept rejected"]
+    return "\n".join(lines)
 
 
 def deck(title, parameters, body, control, options=CHANNEL_OPTIONS):
@@ -77,19 +93,80 @@ def deck(title, parameters, body, control, options=CHANNEL_OPTIONS):
     return "\n".join(lines)
 
 
-def run(name, text, minutes):
-    """Runs a deck in the bench's folder and returns what it printed; a failed run raises."""
+class Progress:
+    """Follows a run's progress lines and ngspice's counters, and reports each pause on stderr."""
+
+    def __init__(self, name, stop_us):
+        self.name, self.stop_us = name, stop_us
+        self.started = time.monotonic()
+        self.marks = []
+        self.reached = None
+        self.counts = {}
+
+    def read(self, line):
+        match = PROGRESS.match(line)
+        if match:
+            self.reached = float(match.group(1))
+            self.counts = {}
+            return
+        match = COUNTER.match(line)
+        if match and self.reached is not None:
+            self.counts[COUNTERS[match.group(1)]] = int(match.group(2))
+            if len(self.counts) == len(COUNTERS):
+                self.marks.append((self.reached, dict(self.counts)))
+                self.report()
+
+    def report(self):
+        reached, counts = self.marks[-1]
+        minutes = (time.monotonic() - self.started) / 60
+        print(f"{self.name}: {reached:g} of {self.stop_us:g} us (cycle {reached / CYCLE_US:.0f} of "
+              f"{self.stop_us / CYCLE_US:.0f}), {minutes:.1f} minutes, {counts['iterations']} iterations, "
+              f"{counts['accepted']} accepted and {counts['rejected']} rejected points", file=sys.stderr, flush=True)
+
+    def totals(self):
+        """ngspice's counts for the whole run, and for an average cycle after start-up."""
+        if not self.marks or self.marks[-1][0] != self.stop_us or self.marks[0][0] != SETTLED_US:
+            raise RuntimeError(f"{self.name}: the run reported no counts at {SETTLED_US} and {self.stop_us} us")
+        (start_us, start), (end_us, end) = self.marks[0], self.marks[-1]
+        cycles = (end_us - start_us) / CYCLE_US
+        figures = {f"run_{counter}": end[counter] for counter in COUNTERS.values()}
+        figures |= {f"cycle_{counter}": (end[counter] - start[counter]) / cycles for counter in COUNTERS.values()}
+        return figures
+
+
+ERROR = re.compile(r"\berror\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
+
+
+def run(name, text, progress=None):
+    """Runs a deck in the bench's folder and returns what it printed; a failed run raises.
+
+    A Progress, where given, follows the run's pauses. signoff's bench minutes bound the run, so no time limit is
+    set here.
+    """
     folder = pathlib.Path(environment()["SIGNOFF_DIR"])
     path = folder / f"{name}.sp"
     path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                            timeout=minutes * 60)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    failed = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.search(r"\berror\b|simulation\(s\) aborted|timestep too small", line, re.IGNORECASE)]
-    if result.returncode != 0 or failed:
-        raise RuntimeError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(failed[:3])}")
-    return result.stdout
+    printed = []
+    # ngspice buffers a pipe in blocks, so its progress lines would arrive only at the end
+    with open(folder / f"{name}.log", "w") as log, \
+            subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True) as process:
+        try:
+            for line in process.stdout:
+                log.write(line)
+                printed.append(line)
+                if progress:
+                    progress.read(line.strip())
+            process.wait()
+        except KeyboardInterrupt:
+            process.kill()
+            reached = f" at {progress.reached:g} us" if progress and progress.reached is not None else ""
+            raise RuntimeError(f"{name}: interrupted{reached}") from None
+    output = "".join(printed)
+    failed = [line for line in output.splitlines() if ERROR.search(line)]
+    if process.returncode != 0 or failed:
+        raise RuntimeError(f"{name}: ngspice failed ({process.returncode}): {'; '.join(failed[:3])}")
+    return output
 
 
 def channel(vin, osr, tm, stop_us):
@@ -103,7 +180,8 @@ BITS = [f"d{position}" for position in range(16)]
 
 
 def frame(name, vin, tm):
-    """One OSR-128 frame of the whole channel: its word, the word's mode tag, and the supply currents in uA."""
+    """One OSR-128 frame of the whole channel: its word, the word's mode tag, the supply currents in uA and
+    ngspice's counts."""
     frame_end = FRAME_START_US + 128 * CYCLE_US
     word_us = frame_end + CYCLE_US + 6
     stop_us = frame_end + 2 * CYCLE_US
@@ -126,8 +204,9 @@ echo "analog_ua = $&analog_ua"
 echo "shifters_ua = $&shifters_ua"
 echo "drivers_ua = $&drivers_ua"
 """
+    progress = Progress(name, stop_us)
     printed = run(name, deck(f"whole channel, one OSR-128 frame of {vin} V at tm = {tm}", parameters, body, control),
-                  minutes=RUN_MINUTES)
+                  progress)
     values = measure.figures(printed, [f"{bit}_v" for bit in BITS] + ["drdy_v", "dtm1_v", "dtm0_v", "analog_ua",
                                                                        "shifters_ua", "drivers_ua"])
     vddd = float(environment()["SIGNOFF_VDDD"])
@@ -136,13 +215,21 @@ echo "drivers_ua = $&drivers_ua"
     code = measure.word([values[f"{bit}_v"] for bit in BITS], vddd)
     tag = measure.word([values["dtm0_v"], values["dtm1_v"]] + [0.0] * 14, vddd)
     currents = {part: values[part] for part in ("analog_ua", "shifters_ua", "drivers_ua")}
-    return code, tag, currents
+    return code, tag, currents, progress.totals()
+
+
+def stopped(number, frame):
+    raise KeyboardInterrupt
 
 
 def command(name, main):
-    """Runs a command bench; a failed simulation or measurement exits non-zero with its reason."""
+    """Runs a command bench; a failed, stopped or interrupted run exits non-zero with one line that says why."""
+    signal.signal(signal.SIGTERM, stopped)
     try:
         main()
+    except KeyboardInterrupt:
+        print(f"{name}: stopped", file=sys.stderr)
+        sys.exit(1)
     except (RuntimeError, ValueError, OSError) as failure:
         print(f"{name}: {failure}", file=sys.stderr)
         sys.exit(1)
