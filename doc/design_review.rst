@@ -78,9 +78,10 @@ the pending list (signoff/pending).
    * - R10
      - The loop overloads in the top few percent of full scale, and at 1.0 V DC the second integrator runs away.
      - Moderate
-     - The linear range is stated in the datasheet, and the controller sets OVR when abs(acc1) exceeds 0.95 M or the word
-       saturates.
-     - tests/test_decimator.py (OVR threshold), model cases at 0.97, 0.99 and 1.0 V (not built, pending)
+     - The linear range is to be stated in the datasheet, and the controller sets OVR when abs(acc1) exceeds 0.95 M or
+       the word saturates.
+     - tests/test_decimator.py (OVR threshold); the datasheet and the model cases at 0.97, 0.99 and 1.0 V are not
+       written yet (pending)
    * - R11
      - d_cosim draws no current, so a transient supply figure misses the controller.
      - Moderate

@@ -87,7 +87,9 @@ Systematic fine buffer offset
 
 Fine buffer noise
    fine_noise read 30 nV/rtHz, dominated by the flicker noise of the pair and the sinks. The pair grew to 160u/2u,
-   the sinks to 90u/12u and the tail to 40 uA. The stretch row is still missed at fast (22.35 nV/rtHz).
+   the sinks to 90u/12u and the tail to 40 uA. The stretch row was still missed at fast, with 22.35 nV/rtHz on the
+   schematic in the CI run of commit 1fb056b and 21.5 nV/rtHz on the extracted buffer in the CI run of commit
+   07a3338.
 
 Phase margin of 46 degrees
    Plain Miller compensation gave a right-half-plane zero. The compensation capacitors now return to the cascode
