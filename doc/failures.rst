@@ -236,6 +236,17 @@ Whole-channel cycle 40 % dearer on the extracted core
    runs fewer beside them, and the first 32 us 174 s against 220 s. The points a cycle stayed near 2,650, so the capacitors and not the devices
    add the points. The whole-channel benches allow 110 minutes.
 
+Junctions of merged fingers on the wrong net
+   layout/merge_fingers.py added the drain areas and perimeters (ad, pd) of all fingers to the drain of the merged
+   device and the source ones to its source, by position, but Magic names the two diffusions of a finger in either
+   order. The merged netlist gave fold1 and fold2 59.36 um2 of junction each against 53.36 um2 in the fingers, tail
+   89.5 against 100.0 um2, and ten more nets (src5 to src8 among them) 1.5 to 3.0 um2 off. A finger whose drain is
+   on the merged device's source now gives its ad and pd to the merged as and ps, and every net then carries the
+   same area and perimeter as in the fingers, dummies aside. ``signoff sim signoff/bitsill.toml fine_loop --corner
+   tt`` gave a phase margin of 62.98 degrees on the old merge (commit 7f78e1c) and 63.11 degrees on the new one
+   (commit 3e8c26e), against 63.04 degrees with the unmerged netlist in a scratch copy of the configuration. The
+   remaining 0.07 degrees was not traced. fine_noise gave 19.487 nV/rtHz at tt on both merges.
+
 Two layout builds at once
    Two copies that ran make layout at the same time failed in the kit's PCell library, which writes and removes
    /tmp/bondpad_code_pre.py while it loads. Layout builds run one at a time.
