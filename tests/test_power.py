@@ -23,7 +23,8 @@ def power(vcd):
 def test_frame_activity_gives_a_current():
     run = power(ROOT / "build/rtl/frame.vcd")
     assert run.returncode == 0, run.stderr[-2000:]
-    assert 0.1 < measure.figures(run.stdout, ["ctrl_ua"])["ctrl_ua"] < 100
+    # make rtl-power gave 1.4529 uA on commit 7f78e1c
+    assert measure.figures(run.stdout, ["ctrl_ua"])["ctrl_ua"] == pytest.approx(1.45, rel=0.3)
 
 
 @pytest.mark.parametrize("case", ["garbled.vcd", "wrong_scope.vcd"])
