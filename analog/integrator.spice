@@ -1,8 +1,8 @@
-.subckt integrator VDDA VSS IB VOCM VREF INP INN DACP DACN OUTP OUTN PH1 PH1B PH1D PH1DB
-+ PH2 PH2B PH2D PH2DB RST RSTB stage=1
-
-* the positive side's charge lands on SUMP, which OUTP closes through c2 or c5
-xota VDDA VSS IB SUMN SUMP OUTP OUTN VOCM PH1 PH1B PH2 PH2B ota_fd
+* int1's capacitor and switch network, everything of int1 but its OTA. the channel's integrator and
+* the OTA benches (ota_gain, ota_loop, ota_offset) take this one copy, so the benches load the OTA as
+* the channel does. the benches tie the delayed phases to PH1 and PH2
+.subckt int1_net VDDA VSS VOCM INP INN DACP DACN SUMP SUMN OUTP OUTN PH1 PH1B PH1D PH1DB
++ PH2 PH2B PH2D PH2DB RST RSTB
 
 * top plates to VOCM while sampling, to the summing nodes while integrating
 xtvp TOPP VOCM PH1 PH1B VDDA VSS switch_tg
@@ -15,9 +15,6 @@ xrsp SUMP RMIDP RST RSTB VDDA VSS switch_tg
 xrpp RMIDP OUTP PH1 PH1B VDDA VSS switch_tg
 xrsn SUMN RMIDN RST RSTB VDDA VSS switch_tg
 xrpn RMIDN OUTN PH1 PH1B VDDA VSS switch_tg
-
-* stage 1 is int1 (c1, c2), stage 2 is int2 (c3, c4, c5)
-.if (stage == 1)
 
 * c1: 9 units of 55 fF, samples the input and carries the dac, a1 = b1 = 9/80
 xsip BOTP INP PH1D PH1DB VDDA VSS switch_tg
@@ -209,7 +206,42 @@ xc2n80 SUMN OUTN cap_cmim w=6.06u l=6.06u
 xpc2p OUTP VSS cparasitic c=220f
 xpc2n OUTN VSS cparasitic c=220f
 
+* wires
+xwtp TOPP VSS cparasitic c=10f
+xwtn TOPN VSS cparasitic c=10f
+xwsp SUMP VSS cparasitic c=20f
+xwsn SUMN VSS cparasitic c=20f
+xwop OUTP VSS cparasitic c=30f
+xwon OUTN VSS cparasitic c=30f
+.ends int1_net
+
+.subckt integrator VDDA VSS IB VOCM VREF INP INN DACP DACN OUTP OUTN PH1 PH1B PH1D PH1DB
++ PH2 PH2B PH2D PH2DB RST RSTB stage=1
+
+* the positive side's charge lands on SUMP, which OUTP closes through c2 or c5
+xota VDDA VSS IB SUMN SUMP OUTP OUTN VOCM PH1 PH1B PH2 PH2B ota_fd
+
+* stage 1 is int1 (c1, c2) in int1_net above, stage 2 is int2 (c3, c4, c5)
+.if (stage == 1)
+
+xnet VDDA VSS VOCM INP INN DACP DACN SUMP SUMN OUTP OUTN PH1 PH1B PH1D PH1DB
++ PH2 PH2B PH2D PH2DB RST RSTB int1_net
+
 .else
+
+* top plates to VOCM while sampling, to the summing nodes while integrating
+xtvp TOPP VOCM PH1 PH1B VDDA VSS switch_tg
+xtsp TOPP SUMP PH2 PH2B VDDA VSS switch_tg
+xtvn TOPN VOCM PH1 PH1B VDDA VSS switch_tg
+xtsn TOPN SUMN PH2 PH2B VDDA VSS switch_tg
+
+* reset only in PH1 of a reset cycle, two gates in series instead of logic
+xrsp SUMP RMIDP RST RSTB VDDA VSS switch_tg
+xrpp RMIDP OUTP PH1 PH1B VDDA VSS switch_tg
+xrsn SUMN RMIDN RST RSTB VDDA VSS switch_tg
+xrpn RMIDN OUTN PH1 PH1B VDDA VSS switch_tg
+
+* int2's network: c3, c4, c5
 
 * c3: 45 units of 10 fF, samples int1 and returns to VREF, c1 = 45/100
 xs3ip BOT3P INP PH1D PH1DB VDDA VSS switch_tg
@@ -557,8 +589,6 @@ xc5n100 SUMN OUTN cap_cmim w=2.58u l=2.58u
 xpc5p OUTP VSS cparasitic c=50f
 xpc5n OUTN VSS cparasitic c=50f
 
-.endif
-
 * wires
 xwtp TOPP VSS cparasitic c=10f
 xwtn TOPN VSS cparasitic c=10f
@@ -566,4 +596,6 @@ xwsp SUMP VSS cparasitic c=20f
 xwsn SUMN VSS cparasitic c=20f
 xwop OUTP VSS cparasitic c=30f
 xwon OUTN VSS cparasitic c=30f
+
+.endif
 .ends integrator

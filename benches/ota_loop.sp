@@ -17,207 +17,11 @@ vrstb RSTB 0 {vdd}
 
 xota VDDA 0 IB INP INN OUTP OUTN VOCM PH1 PH1B PH2 PH2B ota_fd
 
-* int1 network, positive side: c1 dumps into SN, c2 from OUTP
-xs1p SAMPP B1P PH1 PH1B VDDA 0 switch_tg
-xs2p B1P DACP PH2 PH2B VDDA 0 switch_tg
-xs3p T1P VOCM PH1 PH1B VDDA 0 switch_tg
-xs4p T1P SN PH2 PH2B VDDA 0 switch_tg
-xr1p SN RMP RST RSTB VDDA 0 switch_tg
-xr2p RMP OUTP PH1 PH1B VDDA 0 switch_tg
-xpb1p B1P 0 cparasitic c=25f
-xc1p1 T1P B1P cap_cmim w=6.06u l=6.06u
-xc1p2 T1P B1P cap_cmim w=6.06u l=6.06u
-xc1p3 T1P B1P cap_cmim w=6.06u l=6.06u
-xc1p4 T1P B1P cap_cmim w=6.06u l=6.06u
-xc1p5 T1P B1P cap_cmim w=6.06u l=6.06u
-xc1p6 T1P B1P cap_cmim w=6.06u l=6.06u
-xc1p7 T1P B1P cap_cmim w=6.06u l=6.06u
-xc1p8 T1P B1P cap_cmim w=6.06u l=6.06u
-xc1p9 T1P B1P cap_cmim w=6.06u l=6.06u
-xc2p1 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p2 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p3 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p4 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p5 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p6 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p7 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p8 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p9 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p10 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p11 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p12 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p13 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p14 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p15 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p16 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p17 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p18 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p19 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p20 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p21 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p22 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p23 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p24 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p25 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p26 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p27 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p28 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p29 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p30 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p31 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p32 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p33 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p34 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p35 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p36 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p37 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p38 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p39 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p40 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p41 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p42 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p43 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p44 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p45 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p46 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p47 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p48 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p49 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p50 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p51 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p52 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p53 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p54 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p55 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p56 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p57 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p58 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p59 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p60 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p61 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p62 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p63 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p64 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p65 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p66 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p67 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p68 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p69 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p70 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p71 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p72 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p73 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p74 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p75 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p76 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p77 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p78 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p79 SN OUTP cap_cmim w=6.06u l=6.06u
-xc2p80 SN OUTP cap_cmim w=6.06u l=6.06u
-xpb2p OUTP 0 cparasitic c=220f
-
-* int1 network, negative side
-xs1n SAMPN B1N PH1 PH1B VDDA 0 switch_tg
-xs2n B1N DACN PH2 PH2B VDDA 0 switch_tg
-xs3n T1N VOCM PH1 PH1B VDDA 0 switch_tg
-xs4n T1N SP PH2 PH2B VDDA 0 switch_tg
-xr1n SP RMN RST RSTB VDDA 0 switch_tg
-xr2n RMN OUTN PH1 PH1B VDDA 0 switch_tg
-xpb1n B1N 0 cparasitic c=25f
-xc1n1 T1N B1N cap_cmim w=6.06u l=6.06u
-xc1n2 T1N B1N cap_cmim w=6.06u l=6.06u
-xc1n3 T1N B1N cap_cmim w=6.06u l=6.06u
-xc1n4 T1N B1N cap_cmim w=6.06u l=6.06u
-xc1n5 T1N B1N cap_cmim w=6.06u l=6.06u
-xc1n6 T1N B1N cap_cmim w=6.06u l=6.06u
-xc1n7 T1N B1N cap_cmim w=6.06u l=6.06u
-xc1n8 T1N B1N cap_cmim w=6.06u l=6.06u
-xc1n9 T1N B1N cap_cmim w=6.06u l=6.06u
-xc2n1 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n2 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n3 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n4 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n5 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n6 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n7 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n8 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n9 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n10 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n11 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n12 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n13 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n14 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n15 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n16 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n17 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n18 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n19 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n20 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n21 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n22 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n23 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n24 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n25 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n26 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n27 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n28 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n29 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n30 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n31 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n32 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n33 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n34 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n35 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n36 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n37 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n38 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n39 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n40 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n41 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n42 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n43 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n44 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n45 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n46 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n47 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n48 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n49 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n50 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n51 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n52 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n53 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n54 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n55 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n56 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n57 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n58 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n59 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n60 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n61 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n62 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n63 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n64 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n65 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n66 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n67 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n68 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n69 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n70 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n71 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n72 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n73 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n74 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n75 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n76 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n77 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n78 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n79 SP OUTN cap_cmim w=6.06u l=6.06u
-xc2n80 SP OUTN cap_cmim w=6.06u l=6.06u
-xpb2n OUTN 0 cparasitic c=220f
-
-* summing node wires
-xwsp SP 0 cparasitic c=20f
-xwsn SN 0 cparasitic c=20f
+* int1's network from the channel's netlist: c1 dumps into SN, c2 from OUTP, the delayed phases
+* held with PH1 and PH2
+.include $ROOT/analog/integrator.spice
+xnet VDDA 0 VOCM SAMPP SAMPN DACP DACN SN SP OUTP OUTN PH1 PH1B PH1 PH1B
++ PH2 PH2B PH2 PH2B RST RSTB int1_net
 
 * int2 sampling switch and c3 as the next stage, open in PH2
 xs3lp OUTP L3P PH1 PH1B VDDA 0 switch_tg
