@@ -6,33 +6,40 @@ xpref IB IB VDDA VDDA sg13_hv_pmos w=10u l=2u
 * 10u/2u: one unit each, feeds the three bias diodes below
 xpbn VBN IB VDDA VDDA sg13_hv_pmos w=10u l=2u
 xpbnc VBNC IB VDDA VDDA sg13_hv_pmos w=10u l=2u
-* 10u/4u: unit nmos sink, 10 uA with about 0.2 V saturation voltage, long for output resistance
-xnbn VBN VBN VSS VSS sg13_hv_nmos w=10u l=4u
+* 10u/8u: unit nmos sink, 10 uA at about 0.34 V saturation voltage (tt). 8 um long, so the folding sinks
+* have half the gm per uA and twice the area they had at 4 um, which quarters their share of the offset
+xnbn VBN VBN VSS VSS sg13_hv_nmos w=10u l=8u
 * nmos cascode bias: a cascode replica at the cascodes' current density on a device in triode,
 * so the folding nodes sit at the replica's drain, about 1.4 times the sinks' vdsat at every corner
 * 10u/2u: half a cascode at half its current
 xnbnc VBNC VBNC VBNX VSS sg13_hv_nmos w=10u l=2u
-* 1u/2u: in triode with its gate at VBNC
-xnbnx VBNX VBNC VSS VSS sg13_hv_nmos w=1u l=2u
-* 10u/4u: unit sink, pulls 10 uA through the pmos cascode diode
-xnbpc VBPC VBN VSS VSS sg13_hv_nmos w=10u l=4u
+* 1u/3u: in triode with its gate at VBNC, lifts VBNX and the folding nodes to about 0.49 V (tt), 1.45 times
+* the 8 um sinks' vdsat of 0.34 V
+xnbnx VBNX VBNC VSS VSS sg13_hv_nmos w=1u l=3u
+* 10u/8u: unit sink at the sinks' shape, pulls 10 uA through the pmos cascode diode
+xnbpc VBPC VBN VSS VSS sg13_hv_nmos w=10u l=8u
 * 2u/2u: weak diode near 1.5 V, leaves about 0.3 V across each top source
 xpbpc VBPC VBPC VDDA VDDA sg13_hv_pmos w=2u l=2u
 
 * input pair
 * 60u/2u: six units, 60 uA tail
 xptail TAIL IB VDDA VDDA sg13_hv_pmos w=60u l=2u ng=6
-* 40u/1u: moderate inversion at 30 uA for gm near 300 uS, bulk tied to the tail to save headroom
-xpina FOLDA INP TAIL TAIL sg13_hv_pmos w=40u l=1u ng=4
-xpinb FOLDB INN TAIL TAIL sg13_hv_pmos w=40u l=1u ng=4
+* 160u/1u: sixteen 10u fingers, 30 uA each at gm near 410 uS (gm/Id about 13, tt), bulk tied to the tail to
+* save headroom. the pair's 4.5 mV um over 160 um2 gives 0.50 mV of input offset (sigma, both devices),
+* against 1.01 mV at 40u/1u, and its higher gm shrinks the sinks' and top sources' shares; the hand
+* estimate is 0.63 mV in all (pair 0.50, sinks 0.29, top sources 0.25, current factors 0.07) against the
+* 0.8 mV budget, 0.65 mV over seeds 1 to 30. the larger pair also lowers its flicker noise by 4 in power;
+* it adds about 0.25 pF at each summing node (4.4 pF of c2), and the loop keeps about 77 deg of margin
+xpina FOLDA INP TAIL TAIL sg13_hv_pmos w=160u l=1u ng=16
+xpinb FOLDB INN TAIL TAIL sg13_hv_pmos w=160u l=1u ng=16
 
 * folding sinks, fixed part and common-mode controlled part
-* 30u/4u: three units, 30 uA
-xnsa FOLDA VBN VSS VSS sg13_hv_nmos w=30u l=4u ng=3
-xnsb FOLDB VBN VSS VSS sg13_hv_nmos w=30u l=4u ng=3
-* 20u/4u: two units, 20 uA under control of the common-mode loop
-xnca FOLDA VCMC VSS VSS sg13_hv_nmos w=20u l=4u ng=2
-xncb FOLDB VCMC VSS VSS sg13_hv_nmos w=20u l=4u ng=2
+* 30u/8u: three units, 30 uA at about 0.34 V saturation voltage, gm near 145 uS (0.35 of the pair's)
+xnsa FOLDA VBN VSS VSS sg13_hv_nmos w=30u l=8u ng=3
+xnsb FOLDB VBN VSS VSS sg13_hv_nmos w=30u l=8u ng=3
+* 20u/8u: two units, 20 uA under control of the common-mode loop, gm near 97 uS
+xnca FOLDA VCMC VSS VSS sg13_hv_nmos w=20u l=8u ng=2
+xncb FOLDB VCMC VSS VSS sg13_hv_nmos w=20u l=8u ng=2
 
 * cascodes and top sources
 * 20u/2u: 20 uA, gm ro near 200, the nmos side sets the output resistance
