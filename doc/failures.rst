@@ -156,9 +156,38 @@ ota_gain without a figure at ss_bcs
    point at -0.6 V per side landing off its swing at tt, so signoff counted the fault as not caught. Three
    variants of the nodesets (without the cascode guesses, with VBNC only, with VBNX only) and three solver options
    each left one of the two cases without a figure. The bench was returned to its earlier nodesets, which give the
-   fault 52.4, 51.6 and 53.4 dB at tt, slow and fast, and the ss_bcs case stands on signoff/pending. An operating
-   point reached by continuation (a DC sweep of the swing) would remove the bench's false solutions, and is not
-   built yet.
+   fault 52.4, 51.6 and 53.4 dB at tt, slow and fast, and the ss_bcs case stands on signoff/pending. On commit
+   160e839 the bench reaches every swing by continuation: the operating point at swing 0 starts from fixed
+   guesses, each later one (steps of 0.1 V out to -0.6 V, then from swing 0 again out to +0.6 V) from the
+   solution of the point before it, through nodesets held in parameters on fourteen nodes (outputs, summing
+   nodes, top plates, VOCM, IB, bias_gen's gates, tail, folding nodes, VCMC). A solution whose closures (lfbp,
+   lfbn, lcmfb) carry more than 1 nA is refused and the bench exits with an error; valid points carry 0.1 to
+   0.3 pA. signoff sim crossings/crossings.toml ota_gain then gave 90.1, 80.3, 87.0 and 89.5 dB at cold_high,
+   hot_low, ss_bcs and ff_wcs, signoff sim gave 89.5, 88.9 and 89.6 dB at tt, slow and fast, and the planted
+   fault cascode_bias_diode 59.6, 59.5 and 59.4 dB there (all on the resized OTA below).
+
+ota_gain without an operating point at slow after the resize
+   The first run of the resized OTA (160u/1u pair, 8 um sinks) found no operating point at all at swing 0 at slow
+   (gmin stepping, source stepping and the transient fallback all failed), because the bench's fixed guesses
+   put the folding nodes at 0.4 V while the 8 um sinks hold them at 0.49 V. A guess of 0.5 V gave 88.9 dB in a
+   hand run of the slow deck; the continuation above now carries that guess from swing 0 only.
+
+OTA benches apart from the channel's int1 network
+   ota_gain, ota_loop and ota_offset each held their own copy of int1's capacitors and switches (about 178
+   cap_cmim lines each), which could drift from analog/integrator.spice, the netlist the model reads. They had
+   drifted: the copies lacked the channel's 10 fF top-plate and 30 fF output wires. The network is now the
+   subcircuit int1_net in analog/integrator.spice, taken by the integrator and by the three benches (commit
+   4a8f2b4). On the unchanged OTA, ota_gain gave 80.541, 79.334 and 81.175 dB at tt, slow and fast on both sides
+   of the move, and ota_offset the same figure for each of seeds 1 to 30 (sigma 1.35 mV); ota_loop's margins
+   moved by 0.2 deg with the added wires (83.2 to 83.4 deg, common mode 84.7 to 84.8 deg at tt).
+
+ota_offset without an operating point at slow
+   ota_offset's nominal run at slow fails its first operating point (transient fallback, timestep too small) on
+   commit 7f78e1c as well as on the resized OTA, so signoff sim reports an error there; tt, fast and the four
+   crossings run. The bench then goes on past its bias_gen check on empty vectors and its trimmed operating
+   points converge, so it should exit at the first failure instead. make mismatch and make crossings use tt and
+   the crossings only, so no table lost a figure. The bench has the same ideal closures as ota_gain and could
+   take the same continuation and closure-current check. Not fixed yet.
 
 bias_startup not measured at two crossings
    In the first make crossings run (commit cee0007) bias_start printed start_us of 0.016 and 0.012 us at hot_low and
@@ -178,6 +207,16 @@ OTA offset over its budget
    simulated, and the OTA is not changed here. A larger pair and sinks at a higher overdrive are the likely fix.
    After the OTA's cascode bias and VOCM were changed (commit 029c2f8) the same run gave a sigma of 1.35 mV and
    3.05 mV at the worst seed, still over the budget.
+   An operating point of ota_gain at tt gave the pair 246 uS at 30.8 uA (gm/Id 8), the sinks 193 and 131 uS and
+   each top source 101 uS. With the kit's 4.5 and 7 mV um for the hv PMOS and NMOS that splits the 1.44 mV of the
+   hand estimate into 1.01 mV from the pair, 0.92 mV from the sinks, 0.41 mV from the top sources and 0.17 mV
+   from the current factors. The pair went to 160u/1u (gm 413 uS, gm/Id 13.4), and the sinks, the VBN diode and
+   the PMOS cascode bias sink to 8 um length (same widths), which halves their gm per uA and doubles their area;
+   the cascode bias triode device went from 1u/2u to 1u/3u, so the folding nodes sit at 0.49 V, 1.45 times the
+   sinks' 0.34 V vdsat. No device was added, and the supply current of ota_gain's deck at tt moved from 246.87
+   to 246.78 uA. The hand estimate is 0.63 mV; make mismatch on commit 160e839 gave a sigma of 0.653 mV and
+   1.247 mV at the worst seed (24). ota_gain reads 89.5, 88.9 and 89.6 dB and ota_loop 77.4, 77.8 and 76.8 deg
+   (common mode 85.4, 85.4 and 85.5 deg) at tt, slow and fast (signoff sim).
 
 logic
 -----
