@@ -17,207 +17,11 @@ vrstb RSTB 0 {vdd}
 
 xota VDDA 0 IB INP INN OUTP OUTN VOCM PH1 PH1B PH2 PH2B ota_fd
 
-* int1 network, positive side: c1 dumps into INN, c2 from OUTP
-xs1p SAMPP B1P PH1 PH1B VDDA 0 switch_tg
-xs2p B1P DACP PH2 PH2B VDDA 0 switch_tg
-xs3p T1P VOCM PH1 PH1B VDDA 0 switch_tg
-xs4p T1P INN PH2 PH2B VDDA 0 switch_tg
-xr1p INN RMP RST RSTB VDDA 0 switch_tg
-xr2p RMP OUTP PH1 PH1B VDDA 0 switch_tg
-xpb1p B1P 0 cparasitic c=25f
-xc1p1 T1P B1P cap_cmim w=6.06u l=6.06u
-xc1p2 T1P B1P cap_cmim w=6.06u l=6.06u
-xc1p3 T1P B1P cap_cmim w=6.06u l=6.06u
-xc1p4 T1P B1P cap_cmim w=6.06u l=6.06u
-xc1p5 T1P B1P cap_cmim w=6.06u l=6.06u
-xc1p6 T1P B1P cap_cmim w=6.06u l=6.06u
-xc1p7 T1P B1P cap_cmim w=6.06u l=6.06u
-xc1p8 T1P B1P cap_cmim w=6.06u l=6.06u
-xc1p9 T1P B1P cap_cmim w=6.06u l=6.06u
-xc2p1 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p2 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p3 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p4 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p5 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p6 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p7 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p8 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p9 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p10 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p11 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p12 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p13 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p14 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p15 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p16 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p17 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p18 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p19 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p20 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p21 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p22 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p23 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p24 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p25 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p26 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p27 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p28 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p29 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p30 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p31 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p32 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p33 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p34 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p35 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p36 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p37 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p38 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p39 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p40 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p41 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p42 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p43 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p44 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p45 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p46 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p47 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p48 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p49 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p50 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p51 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p52 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p53 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p54 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p55 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p56 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p57 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p58 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p59 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p60 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p61 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p62 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p63 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p64 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p65 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p66 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p67 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p68 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p69 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p70 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p71 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p72 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p73 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p74 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p75 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p76 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p77 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p78 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p79 INN OUTP cap_cmim w=6.06u l=6.06u
-xc2p80 INN OUTP cap_cmim w=6.06u l=6.06u
-xpb2p OUTP 0 cparasitic c=220f
-
-* int1 network, negative side
-xs1n SAMPN B1N PH1 PH1B VDDA 0 switch_tg
-xs2n B1N DACN PH2 PH2B VDDA 0 switch_tg
-xs3n T1N VOCM PH1 PH1B VDDA 0 switch_tg
-xs4n T1N INP PH2 PH2B VDDA 0 switch_tg
-xr1n INP RMN RST RSTB VDDA 0 switch_tg
-xr2n RMN OUTN PH1 PH1B VDDA 0 switch_tg
-xpb1n B1N 0 cparasitic c=25f
-xc1n1 T1N B1N cap_cmim w=6.06u l=6.06u
-xc1n2 T1N B1N cap_cmim w=6.06u l=6.06u
-xc1n3 T1N B1N cap_cmim w=6.06u l=6.06u
-xc1n4 T1N B1N cap_cmim w=6.06u l=6.06u
-xc1n5 T1N B1N cap_cmim w=6.06u l=6.06u
-xc1n6 T1N B1N cap_cmim w=6.06u l=6.06u
-xc1n7 T1N B1N cap_cmim w=6.06u l=6.06u
-xc1n8 T1N B1N cap_cmim w=6.06u l=6.06u
-xc1n9 T1N B1N cap_cmim w=6.06u l=6.06u
-xc2n1 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n2 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n3 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n4 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n5 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n6 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n7 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n8 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n9 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n10 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n11 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n12 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n13 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n14 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n15 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n16 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n17 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n18 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n19 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n20 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n21 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n22 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n23 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n24 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n25 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n26 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n27 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n28 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n29 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n30 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n31 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n32 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n33 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n34 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n35 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n36 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n37 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n38 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n39 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n40 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n41 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n42 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n43 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n44 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n45 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n46 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n47 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n48 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n49 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n50 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n51 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n52 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n53 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n54 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n55 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n56 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n57 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n58 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n59 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n60 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n61 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n62 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n63 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n64 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n65 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n66 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n67 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n68 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n69 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n70 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n71 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n72 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n73 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n74 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n75 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n76 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n77 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n78 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n79 INP OUTN cap_cmim w=6.06u l=6.06u
-xc2n80 INP OUTN cap_cmim w=6.06u l=6.06u
-xpb2n OUTN 0 cparasitic c=220f
-
-* summing node wires
-xwsp INP 0 cparasitic c=20f
-xwsn INN 0 cparasitic c=20f
+* int1's network from the channel's netlist: c1 dumps into INN, c2 from OUTP, the delayed phases
+* held with PH1 and PH2
+.include $ROOT/analog/integrator.spice
+xnet VDDA 0 VOCM SAMPP SAMPN DACP DACN INN INP OUTP OUTN PH1 PH1B PH1 PH1B
++ PH2 PH2B PH2 PH2B RST RSTB int1_net
 
 * int2 sampling switch and c3 as the next stage, open in PH2
 xs3lp OUTP L3P PH1 PH1B VDDA 0 switch_tg
@@ -231,13 +35,19 @@ vsampn SAMPN 0 1.0
 vdacp DACP 0 dc 1.0 ac 0.5
 vdacn DACN 0 dc 0 ac 0.5 180
 
-* the ideal closures below also admit solutions with nodes under ground, so every operating
-* point starts from a guess near the working one
+* the ideal closures below also admit solutions that silicon does not have: at ss_bcs an operating
+* point at -0.6 V per side drove 120 uA through lfbn into INP at -0.82 V, and an off PH1 switch then
+* pulled VOCM to -0.62 V. so the first operating point (swing 0) starts from fixed guesses, every
+* other one from the solution of the point before it, in steps of 0.1 V of swing out to -0.6 V and
+* again from swing 0 out to +0.6 V, and a solution whose closures carry more than 1 nA is refused
 .param swing=0
-.nodeset v(VOCM)={vdd / 2} v(OUTP)={vdd / 2 + swing} v(OUTN)={vdd / 2 - swing}
-+ v(INP)={vdd / 2 - 0.5} v(INN)={vdd / 2 - 0.5} v(xota.tail)={vdd / 2 + 0.4}
-+ v(xota.folda)=0.4 v(xota.foldb)=0.4 v(xota.vcmc)=1.0
-+ v(xbias.ngate)=1.0 v(xbias.pgate)={vdd - 1.5} v(IB)={vdd - 1.1}
+.param g_vocm={vdd / 2} g_outp={vdd / 2} g_outn={vdd / 2} g_inp={vdd / 2 - 0.5}
++ g_inn={vdd / 2 - 0.5} g_topp={vdd / 2 - 0.5} g_topn={vdd / 2 - 0.5} g_tail={vdd / 2 + 0.4}
++ g_folda=0.5 g_foldb=0.5 g_vcmc=1.0 g_ngate=1.0 g_pgate={vdd - 1.5} g_ib={vdd - 1.1}
+.nodeset v(VOCM)={g_vocm} v(OUTP)={g_outp} v(OUTN)={g_outn} v(INP)={g_inp} v(INN)={g_inn}
++ v(xnet.topp)={g_topp} v(xnet.topn)={g_topn} v(xota.tail)={g_tail} v(xota.folda)={g_folda}
++ v(xota.foldb)={g_foldb} v(xota.vcmc)={g_vcmc} v(xbias.ngate)={g_ngate} v(xbias.pgate)={g_pgate}
++ v(IB)={g_ib}
 
 * dc closure of the integrator through 1e12 H. the 0.5 V shift puts the summing node
 * 0.5 V below the outputs as in operation, and unequal shifts set the output swing
@@ -256,9 +66,56 @@ lcmfb CMH xota.vcmc 1e12
 setplot const
 let worst = 1000
 let runs = 0
+let s_vocm = 0
+let z_vocm = 0
+let s_outp = 0
+let z_outp = 0
+let s_outn = 0
+let z_outn = 0
+let s_inp = 0
+let z_inp = 0
+let s_inn = 0
+let z_inn = 0
+let s_topp = 0
+let z_topp = 0
+let s_topn = 0
+let z_topn = 0
+let s_tail = 0
+let z_tail = 0
+let s_folda = 0
+let z_folda = 0
+let s_foldb = 0
+let z_foldb = 0
+let s_vcmc = 0
+let z_vcmc = 0
+let s_ngate = 0
+let z_ngate = 0
+let s_pgate = 0
+let z_pgate = 0
+let s_ib = 0
+let z_ib = 0
 
-* gain across the loop's output range of 0.6 V per side either way
-foreach swing 0 -0.3 -0.6 0.3 0.6
+* gain across the loop's output range of 0.6 V per side either way, measured at 0, 0.3 and
+* 0.6 V per side; the points between are steps of the continuation
+foreach swing 0 -0.1 -0.2 -0.3 -0.4 -0.5 -0.6 0.1 0.2 0.3 0.4 0.5 0.6
+  setplot const
+  if $swing eq 0.1
+    * the positive branch starts again from the solution at swing 0
+    alterparam g_vocm = $&const.z_vocm
+    alterparam g_outp = $&const.z_outp
+    alterparam g_outn = $&const.z_outn
+    alterparam g_inp = $&const.z_inp
+    alterparam g_inn = $&const.z_inn
+    alterparam g_topp = $&const.z_topp
+    alterparam g_topn = $&const.z_topn
+    alterparam g_tail = $&const.z_tail
+    alterparam g_folda = $&const.z_folda
+    alterparam g_foldb = $&const.z_foldb
+    alterparam g_vcmc = $&const.z_vcmc
+    alterparam g_ngate = $&const.z_ngate
+    alterparam g_pgate = $&const.z_pgate
+    alterparam g_ib = $&const.z_ib
+  end
   alterparam swing = $swing
   reset
   let balance = 1
@@ -266,27 +123,82 @@ foreach swing 0 -0.3 -0.6 0.3 0.6
   let balance = (v(outp) + v(outn)) / 2 - v(xota.vcmc) - v(vocm) + v(xota.vbn)
   let outdiff = v(outp) - v(outn)
   let incm = (v(inp) + v(inn)) / 2
-  echo "swing $swing: out diff $&outdiff, in cm $&incm, out cm $&v(outp) $&v(outn), vocm $&v(vocm)"
+  let closure = max(abs(@lfbp[i]), max(abs(@lfbn[i]), abs(@lcmfb[i])))
+  echo "swing $swing: out diff $&outdiff, in cm $&incm, out cm $&v(outp) $&v(outn), vocm $&v(vocm), closure current $&closure A"
   if abs(balance) > 2e-3
     echo "error: no operating point at swing $swing"
+    quit 1
+  end
+  if closure > 1e-9
+    echo "error: false operating point at swing $swing, a closure carries $&closure A"
     quit 1
   end
   if abs(outdiff - 2 * $swing) > 1e-2
     echo "error: output swing missed at swing $swing"
     quit 1
   end
-  destroy all
-  ac dec 10 0.1 1e9
-  let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-  let gdc = -1000
-  meas ac gdc find gain at=1
-  if gdc lt -900
-    echo "error: gain measure failed at swing $swing"
-    quit 1
+  let const.s_vocm = v(vocm)
+  let const.s_outp = v(outp)
+  let const.s_outn = v(outn)
+  let const.s_inp = v(inp)
+  let const.s_inn = v(inn)
+  let const.s_topp = v(xnet.topp)
+  let const.s_topn = v(xnet.topn)
+  let const.s_tail = v(xota.tail)
+  let const.s_folda = v(xota.folda)
+  let const.s_foldb = v(xota.foldb)
+  let const.s_vcmc = v(xota.vcmc)
+  let const.s_ngate = v(xbias.ngate)
+  let const.s_pgate = v(xbias.pgate)
+  let const.s_ib = v(ib)
+  setplot const
+  if $swing eq 0
+    let const.z_vocm = const.s_vocm
+    let const.z_outp = const.s_outp
+    let const.z_outn = const.s_outn
+    let const.z_inp = const.s_inp
+    let const.z_inn = const.s_inn
+    let const.z_topp = const.s_topp
+    let const.z_topn = const.s_topn
+    let const.z_tail = const.s_tail
+    let const.z_folda = const.s_folda
+    let const.z_foldb = const.s_foldb
+    let const.z_vcmc = const.s_vcmc
+    let const.z_ngate = const.s_ngate
+    let const.z_pgate = const.s_pgate
+    let const.z_ib = const.s_ib
   end
-  echo "gain at swing $swing: $&gdc dB"
-  let const.worst = min(const.worst, gdc)
-  let const.runs = const.runs + 1
+  * the next point starts from this solution
+  alterparam g_vocm = $&const.s_vocm
+  alterparam g_outp = $&const.s_outp
+  alterparam g_outn = $&const.s_outn
+  alterparam g_inp = $&const.s_inp
+  alterparam g_inn = $&const.s_inn
+  alterparam g_topp = $&const.s_topp
+  alterparam g_topn = $&const.s_topn
+  alterparam g_tail = $&const.s_tail
+  alterparam g_folda = $&const.s_folda
+  alterparam g_foldb = $&const.s_foldb
+  alterparam g_vcmc = $&const.s_vcmc
+  alterparam g_ngate = $&const.s_ngate
+  alterparam g_pgate = $&const.s_pgate
+  alterparam g_ib = $&const.s_ib
+  let measured = (abs(abs($swing) - 0.3) lt 1e-6) or (abs(abs($swing) - 0.6) lt 1e-6) or (abs($swing) lt 1e-6)
+  if measured
+    destroy all
+    ac dec 10 0.1 1e9
+    let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+    let gdc = -1000
+    meas ac gdc find gain at=1
+    if gdc lt -900
+      echo "error: gain measure failed at swing $swing"
+      quit 1
+    end
+    echo "gain at swing $swing: $&gdc dB"
+    let const.worst = min(const.worst, gdc)
+    let const.runs = const.runs + 1
+  end
+  destroy all
 end
 
 setplot const
