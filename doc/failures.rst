@@ -184,12 +184,30 @@ OTA benches apart from the channel's int1 network
    moved by 0.2 deg with the added wires (83.2 to 83.4 deg, common mode 84.7 to 84.8 deg at tt).
 
 ota_offset without an operating point at slow
-   ota_offset's nominal run at slow fails its first operating point (transient fallback, timestep too small) on
-   commit 7f78e1c as well as on the resized OTA, so signoff sim reports an error there; tt, fast and the four
-   crossings run. The bench then goes on past its bias_gen check on empty vectors and its trimmed operating
-   points converge, so it should exit at the first failure instead. make mismatch and make crossings use tt and
-   the crossings only, so no table lost a figure. The bench has the same ideal closures as ota_gain and could
-   take the same continuation and closure-current check. Not fixed yet.
+   ota_offset's nominal run at slow failed an operating point (transient fallback, timestep too small) on commit
+   7f78e1c as well as on the resized OTA, so signoff sim reported an error there, while tt, fast and the four
+   crossings ran. The log of commit e5b510c places the failure in the third of the four steps that trim the CMFB
+   shift, each of which started from nothing. The bench then went on with the previous step's balance and printed
+   a figure from the last step. make mismatch and make crossings use tt and the crossings only, so no table lost
+   a figure.
+   The bench now runs its five operating points (the first, then four trim steps) by continuation as ota_gain
+   does. The first starts from fixed guesses and each later one from the solution of the step before, through
+   nodesets on the same fourteen nodes. The bench exits with an error and no figure at the first step that has no
+   operating point, a closure (lfbp, lfbn, lcmfb) carrying more than 1 nA, or more than 1 uV across a closure.
+   The last test is needed because ngspice's transient fallback, forced in a hand run of the slow deck, ended
+   with the outputs near 2.7 V and 1.2 V across a closure while the closures carried about 1e-17 A. The
+   continuation alone was not enough. In hand runs of signoff's decks, seeds 2 and 4 at tt lost an operating
+   point (at the first and the last step), and at slow the output common mode moved from 1.50032 to 1.50025 V
+   between two steps at the same shift. Some nodes behind off switches have almost no conductance, most of all
+   at -20 C, and a shunt of 1e15 ohm from every node to ground (``.option rshunt``), 1000 times below gmin,
+   steadies the solution. The shunt alone left the slow case failing as before.
+   On commit 0f563ec, signoff sim gave nominal offsets of 5.1e-12, 1.3e-12 and -8.9e-13 mV at tt, slow and fast,
+   and ``signoff sim crossings/crossings.toml ota_offset`` gave 1.0e-11, -6.7e-13, 5.1e-9 and 4.4e-13 mV at
+   cold_high, hot_low, ss_bcs and ff_wcs. The same commands on commit e5b510c gave -2.4e-7 mV, an error and
+   5.0e-7 mV, and -3.0e-7, 3.4e-7, 2.1e-7 and 1.3e-7 mV. The nominal circuit is symmetric, so these figures
+   are solver noise. Across those seven runs and seeds 1 to 30 at tt, the closures carried at most 69 pA and
+   held at most 0.14 nV. Seeds 1 to 30 at tt (``--samples 30``) gave every figure of doc/mismatch.rst to its
+   four decimals (sigma 0.653 mV, 1.247 mV at seed 24), so make mismatch was not rerun.
 
 bias_startup not measured at two crossings
    In the first make crossings run (commit cee0007) bias_start printed start_us of 0.016 and 0.012 us at hot_low and
