@@ -18,12 +18,14 @@ PH2_END_US = 0.01
 BIT_US = 7.0
 
 INTEGRATORS = {"int1": ("xchip.xmod.v1p", "xchip.xmod.v1n"), "int2": ("xchip.xmod.v2p", "xchip.xmod.v2n")}
+CMFB = {"int1": "xchip.xmod.xint1.xota.vcmc", "int2": "xchip.xmod.xint2.xota.vcmc"}
 
 
 def main():
     trtol = float(os.environ.get("SIGNOFF_TRTOL") or whole.TRTOL)
     parameters, body = whole.channel(VIN, osr=0, tm=0, stop_us=STOP_US)
     nodes = [node for pair in INTEGRATORS.values() for node in pair]
+    nodes += list(CMFB.values())
     lines = ["save v(bs) " + " ".join(f"v({node})" for node in nodes), whole.transient(STOP_US, trtol=trtol)]
     lines += [f"let {name} = v({plus}) - v({minus})" for name, (plus, minus) in INTEGRATORS.items()]
     for cycle in CYCLES:
@@ -31,10 +33,12 @@ def main():
         for name in INTEGRATORS:
             lines.append(f"meas tran {name}_{cycle} find {name} at={end_us}u")
         lines.append(f"meas tran bs_{cycle} find v(bs) at={cycle * whole.CYCLE_US + BIT_US}u")
+    last_us = (CYCLES[-1] + 1) * whole.CYCLE_US - PH2_END_US
+    lines += [f"meas tran {name}_vcmc find v({node}) at={last_us}u" for name, node in CMFB.items()]
     progress = whole.Progress("window", STOP_US)
     printed = whole.run("window", whole.deck(f"whole channel, cycles 4 to 13 at trtol {trtol:g}", parameters, body,
                                              "\n".join(lines)), progress)
-    names = [f"{name}_{cycle}" for cycle in CYCLES for name in (*INTEGRATORS, "bs")]
+    names = [f"{name}_{cycle}" for cycle in CYCLES for name in (*INTEGRATORS, "bs")] + [f"{name}_vcmc" for name in CMFB]
     values = measure.figures(printed, names)
     vddd = float(whole.environment()["SIGNOFF_VDDD"])
     print(f"trtol = {trtol:g}")
@@ -45,6 +49,8 @@ def main():
         print(f"bit_{cycle} = {int(level > 0.8 * vddd)}")
         for name in INTEGRATORS:
             print(f"{name}_{cycle}_v = {values[f'{name}_{cycle}']:.9f}")
+    for name in CMFB:
+        print(f"{name}_vcmc_v = {values[f'{name}_vcmc']:.6f}")
     start, end = progress.marks[0][1], progress.marks[-1][1]
     for counter in whole.COUNTERS.values():
         print(f"window_{counter} = {end[counter] - start[counter]}")
