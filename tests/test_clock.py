@@ -1,6 +1,6 @@
 import re
 
-from benches import whole
+from benches import pulses, whole
 
 
 def corners(source):
@@ -29,3 +29,20 @@ def test_clock_runs_past_the_stop_time():
 
 def test_clock_has_no_periodic_source():
     assert not re.search(r"pulse|\br\s*=", whole.clock(100), re.IGNORECASE)
+
+
+def test_cycle_levels_change_at_their_edges():
+    points = corners(pulses.cycles("vx", "x", ["1", "1", "0", "2"], 4, 8))
+    assert points == [(0.0, "0"), (1.0, "1"), (12.0, "1"), (12.005, "0"), (20.0, "0"), (20.005, "2")]
+
+
+def test_cycle_levels_in_the_other_order():
+    points = corners(pulses.cycles("vx", "x", ["0", "2", "2", "1"], 4, 8))
+    assert points == [(0.0, "0"), (1.0, "0"), (4.0, "0"), (4.005, "2"), (20.0, "2"), (20.005, "1")]
+
+
+def test_generated_sources_match_the_generator(tmp_path, monkeypatch):
+    monkeypatch.setattr(pulses, "FOLDER", tmp_path)
+    pulses.main()
+    for written in tmp_path.glob("*.inc"):
+        assert written.read_text() == (pulses.ROOT / "benches" / "pulses" / written.name).read_text()
