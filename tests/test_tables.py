@@ -64,3 +64,44 @@ def test_spec_table_refuses_garbled_or_missing_tables(tmp_path):
         crossings_table.spec_table(tmp_path / "garbled")
     with pytest.raises(OSError):
         crossings_table.spec_table(tmp_path / "missing")
+
+
+def write_cells(folder, bench, corner, text):
+    run = folder / "spec" / bench / corner
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text(text)
+
+
+def test_extracted_cells_named_from_the_netlist(tmp_path):
+    write_cells(tmp_path, "settle", "tt", "* The cells of bench settle\n* buffer_fine, extracted by the project\n"
+                ".subckt buffer_fine A B\n.ends\n* switch_tg\n.subckt switch_tg A B\n.ends\n")
+    write_cells(tmp_path, "phases", "tt", "* The cells of bench phases\n* switch_tg\n.subckt switch_tg A B\n.ends\n")
+    assert crossings_table.extracted_cells(tmp_path, "settle", "tt") == ["buffer_fine"]
+    assert crossings_table.extracted_cells(tmp_path, "phases", "tt") == []
+
+
+def test_extracted_cells_refuse_missing_or_empty_netlists(tmp_path):
+    write_cells(tmp_path, "settle", "tt", "* The cells of bench settle\n")
+    with pytest.raises(ValueError):
+        crossings_table.extracted_cells(tmp_path, "settle", "tt")
+    with pytest.raises(OSError):
+        crossings_table.extracted_cells(tmp_path, "settle", "slow")
+
+
+def test_goals_of_one_bench(tmp_path, monkeypatch):
+    config = tmp_path / "channel.toml"
+    config.write_text('[[goal]]\nfigure = "phases.lag_ns"\nmin = 5\n'
+                      '[[goal]]\nfigure = "phases.window_us"\nmin = 1.0\nmax = 2.0\n'
+                      '[[goal]]\nfigure = "settle.error_uv"\nmax = 50\n')
+    monkeypatch.setattr(crossings_table, "CHANNEL", config)
+    assert crossings_table.goals_of("phases") == [("lag_ns", 5, None), ("window_us", 1.0, 2.0)]
+    assert crossings_table.goals_of("ota_gain") == []
+
+
+def test_within_both_bounds():
+    assert crossings_table.within(1.5, 1.0, 2.0)
+    assert not crossings_table.within(0.5, 1.0, 2.0)
+    assert not crossings_table.within(2.5, 1.0, 2.0)
+    assert crossings_table.within(-3.0, None, 0.0)
+    assert not crossings_table.within(3.0, None, 0.0)
+    assert crossings_table.within(7.0, 5.0, None)
