@@ -1,58 +1,51 @@
 input leg settling after a 1.0 V step at the rise of PH1
 
-* clock_gen and buffer_timing are replaced by bench pulse sources here, at the nominal times:
-* CLK rises at 4 us, PH1 and PH1D rise 20 ns later, PH1 falls at 8.0 us and PH1D at 8.02 us,
-* ENC from PH1D to 5.5 us, ENF from 5.0 us to the fall of PH1D. CH stays high, since it only
-* changes at the start of PH2, and every run uses the same state.
+* the phases and enables come from clock_gen and buffer_timing through level_up, so each corner has its own
+* ENC and ENF window. CLK rises at 4 us and falls at 8 us. CHOP is held high, so CH is high from the first PH2
+* and every run uses the same state.
 .param vstart=0.5
 .param vfinal=1.5
 
-* supplies and references, bias and VOCM from bias_gen as in the channel
-vdd VDDA 0 {vdd}
-xbias VDDA 0 IBC IBF VDDA VDDA VDDA VDDA VDDA VDDA vocms bias_gen
+* supplies ramp up from zero for the hv logic's latches; bias and VOCM from bias_gen as in the channel
+vdd VDDA 0 pwl(0 0 1u {vdd})
+vddd VDDD 0 pwl(0 0 1u {vddd})
+vsense vdd_sense 0 {vdd}
+xbias VDDA 0 IBC IBF IBT VDDA VDDA VDDA VDDA VDDA vocms bias_gen
 vref vrefs 0 1.0
 rref vrefs VREF 1
 cref VREF 0 100n
 rocm vocms VOCM 1k
 
-* input step through the electrode impedance
+* input step through the electrode impedance, 20 ns after the CLK edge as PH1 rises
 vin ins 0 pulse({vstart} {vfinal} 4.02u 5n 5n 10u 20u)
 rin ins IN 5k
 cin IN 0 5p
 
-* phases
-vph2 ph2s 0 pulse({vdd} 0 3.98u 5n 5n 10u 20u)
-vph2b ph2bs 0 pulse(0 {vdd} 3.98u 5n 5n 10u 20u)
-vph2d ph2ds 0 pulse({vdd} 0 4.0u 5n 5n 10u 20u)
-vph2db ph2dbs 0 pulse(0 {vdd} 4.0u 5n 5n 10u 20u)
-vph1 ph1s 0 pulse(0 {vdd} 4.02u 5n 5n 3.975u 20u)
-vph1b ph1bs 0 pulse({vdd} 0 4.02u 5n 5n 3.975u 20u)
-vph1d ph1ds 0 pulse(0 {vdd} 4.02u 5n 5n 3.995u 20u)
-vph1db ph1dbs 0 pulse({vdd} 0 4.02u 5n 5n 3.995u 20u)
-venc encs 0 pulse(0 {vdd} 4.02u 5n 5n 1.475u 20u)
-vencb encbs 0 pulse({vdd} 0 4.02u 5n 5n 1.475u 20u)
-venf enfs 0 pulse(0 {vdd} 5.0u 5n 5n 3.015u 20u)
-venfb enfbs 0 pulse({vdd} 0 5.0u 5n 5n 3.015u 20u)
-vsel sels 0 {vdd}
-vselb selbs 0 0
-vch chs 0 {vdd}
-vchb chbs 0 0
-rph2 ph2s PH2 50
-rph2b ph2bs PH2B 50
-rph2d ph2ds PH2D 50
-rph2db ph2dbs PH2DB 50
-rph1 ph1s PH1 50
-rph1b ph1bs PH1B 50
-rph1d ph1ds PH1D 50
-rph1db ph1dbs PH1DB 50
-renc encs ENC 50
-rencb encbs ENCB 50
-renf enfs ENF 50
-renfb enfbs ENFB 50
-rsel sels SEL 50
-rselb selbs SELB 50
-rch chs CH 50
-rchb chbs CHB 50
+* controller outputs at VDDD level, normal mode
+vclk clks 0 pwl(0 0 4u 0 4.005u {vddd} 8u {vddd} 8.005u 0)
+vhigh highs 0 pwl(0 0 1u {vddd})
+vlow lows 0 0
+rclk clks CLK 50
+rchop highs CHOP 50
+rshort lows SHORT 50
+rcallow highs CALLOW 50
+rfallow highs FALLOW 50
+
+* phases and enables as in bitsill
+xupclk VDDA VDDD 0 CLK clk_hv clkb_hv level_up
+xupchop VDDA VDDD 0 CHOP chop_hv chopb_hv level_up
+xupshort VDDA VDDD 0 SHORT short_hv shortb_hv level_up
+xupcallow VDDA VDDD 0 CALLOW callow_hv callowb_hv level_up
+xupfallow VDDA VDDD 0 FALLOW fallow_hv fallowb_hv level_up
+xclocks VDDA 0 clk_hv chop_hv PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB LATCH CH CHB clock_gen
+xtiming VDDA 0 IBT PH1D short_hv callow_hv fallow_hv ENC ENCB ENF ENFB SEL SELB buffer_timing
+xwph1 PH1 0 cparasitic c=60f
+xwph1d PH1D 0 cparasitic c=60f
+xwph2 PH2 0 cparasitic c=60f
+xwph2d PH2D 0 cparasitic c=60f
+xwlatch LATCH 0 cparasitic c=30f
+xwch CH 0 cparasitic c=40f
+xwchb CHB 0 cparasitic c=40f
 
 * leg under test
 .include $ROOT/analog/input_leg.spice
@@ -77,16 +70,20 @@ xs1r right VOCM PH1 PH1B VDDA 0 switch_tg
 xs2r right VOCM PH2 PH2B VDDA 0 switch_tg
 
 .control
-save v(SAMP) v(xleg.fine)
+save v(SAMP) v(xleg.fine) v(ENC) v(ENF) v(PH1D) v(vdd_sense)
 
 * rising step and its reference, whose input sits at 1.5 V from the start
 * measures keep seven digits, so SAMP is measured as its distance from the final value
 tran 1n 8.1u 0 2n
+let half = v(vdd_sense)[0] / 2
+set half = "$&half"
 let residue = v(SAMP) - 1.5
 meas tran rise_end find residue at=8.0u
-meas tran rise_coarse find residue at=5.0u
-meas tran rise_start when v(xleg.fine)=0.8 rise=1
-meas tran rise_stop when v(xleg.fine)=1.2 rise=1
+meas tran rise_enf when v(ENF)=$half rise=1
+meas tran rise_coarse find residue at=$&rise_enf
+meas tran rise_ph1d when v(PH1D)=$half rise=1
+meas tran rise_start when v(xleg.fine)=0.8 rise=1 td=$&rise_ph1d
+meas tran rise_stop when v(xleg.fine)=1.2 rise=1 td=$&rise_ph1d
 alterparam vstart=1.5
 reset
 tran 1n 8.1u 0 2n
@@ -100,9 +97,11 @@ reset
 tran 1n 8.1u 0 2n
 let residue = v(SAMP) - 0.5
 meas tran fall_end find residue at=8.0u
-meas tran fall_coarse find residue at=5.0u
-meas tran fall_start when v(xleg.fine)=1.2 fall=1
-meas tran fall_stop when v(xleg.fine)=0.8 fall=1
+meas tran fall_enf when v(ENF)=$half rise=1
+meas tran fall_coarse find residue at=$&fall_enf
+meas tran fall_ph1d when v(PH1D)=$half rise=1
+meas tran fall_start when v(xleg.fine)=1.2 fall=1 td=$&fall_ph1d
+meas tran fall_stop when v(xleg.fine)=0.8 fall=1 td=$&fall_ph1d
 alterparam vstart=0.5
 reset
 tran 1n 8.1u 0 2n

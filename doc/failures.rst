@@ -111,6 +111,13 @@ Buffer current over plan
    The buffers drew 123 uA (fine) and 96 uA (coarse) because the bias branches were generous. They were cut to 2.5
    to 5 uA each, for 105 and 79 uA.
 
+Fine buffer slew read on the supply ramp
+   When settle took its phases and enables from clock_gen and buffer_timing, its supplies had to ramp from zero for
+   the latches of the hv logic. The first run of that deck (signoff sim signoff/bitsill.toml settle at tt and slow,
+   on commit 7f78e1c with the deck changed) printed fine_rise_slew_v_per_us = 0.75 at tt and 0.65 at slow, because
+   the fine buffer's output passed 0.8 V at 98 ns, during the ramp, and the measure took that crossing. The slew
+   measures now start at the rise of PH1D, and the same run at tt gave 5.87 V/us.
+
 modulator core
 --------------
 
