@@ -39,11 +39,20 @@ def goals_of(bench):
 
 
 def extracted_cells(folder, bench, corner):
-    """Cells that a run simulated from an extracted netlist, read from the cells.spice that signoff wrote for it."""
-    text = (Path(folder) / "spec" / bench / corner / "cells.spice").read_text(errors="replace")
-    if ".subckt" not in text.lower():
-        raise ValueError(f"{bench} at {corner}: cells.spice holds no subcircuit")
-    return sorted(set(EXTRACTED.findall(text)))
+    """Cells that a bench's runs at a corner simulated from an extracted netlist, read from the cells.spice that
+    signoff wrote for each run; a bench of mismatch rows has only its seeds' runs."""
+    runs = Path(folder) / "spec" / bench
+    netlists = [runs / corner / "cells.spice"] + sorted(runs.glob(f"{corner}_sample_*/cells.spice"))
+    netlists = [netlist for netlist in netlists if netlist.exists()]
+    if not netlists:
+        raise OSError(f"{bench} at {corner}: no run left a cells.spice")
+    cells = set()
+    for netlist in netlists:
+        text = netlist.read_text(errors="replace")
+        if ".subckt" not in text.lower():
+            raise ValueError(f"{netlist}: holds no subcircuit")
+        cells.update(EXTRACTED.findall(text))
+    return sorted(cells)
 
 
 def spec_table(folder):
@@ -91,6 +100,10 @@ def offsets(folder, bench, corner):
         return figures(log.read_text(errors="replace"), required=["offset_mv"])["offset_mv"]
     except (OSError, ValueError):
         return None
+
+
+def words(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
 def within(value, low, high):
@@ -157,7 +170,7 @@ def report(build, samples, benches, nominal_benches, offset_benches, names):
              "benches/crossings_table.py from that run's spec/table.md, spec/values.csv, netlists and run logs,",
              f"on {commit()}.", ""]
     if drawn:
-        parts = [f"{', '.join(users)} took the extracted layout of {cell}" for cell, users in sorted(drawn.items())]
+        parts = [f"{words(users)} took the extracted layout of {cell}" for cell, users in sorted(drawn.items())]
         lines += [f"Every cell was simulated from its schematic, except that {' and '.join(parts)}.", ""]
     else:
         lines += ["Every cell was simulated from its schematic.", ""]

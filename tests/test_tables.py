@@ -105,3 +105,14 @@ def test_within_both_bounds():
     assert crossings_table.within(-3.0, None, 0.0)
     assert not crossings_table.within(3.0, None, 0.0)
     assert crossings_table.within(7.0, 5.0, None)
+
+
+def test_extracted_cells_of_a_bench_with_seeds_only(tmp_path):
+    write_cells(tmp_path, "fine_offset", "tt_sample_1", "* buffer_fine, extracted by the project\n.subckt buffer_fine A\n")
+    write_cells(tmp_path, "fine_offset", "tt_sample_2", "* buffer_fine, extracted by the project\n.subckt buffer_fine A\n")
+    assert crossings_table.extracted_cells(tmp_path, "fine_offset", "tt") == ["buffer_fine"]
+
+
+def test_words_joins_names():
+    assert crossings_table.words(["settle"]) == "settle"
+    assert crossings_table.words(["fine_loop", "settle", "fine_offset"]) == "fine_loop, settle and fine_offset"
