@@ -70,7 +70,7 @@ xs1r right VOCM PH1 PH1B VDDA 0 switch_tg
 xs2r right VOCM PH2 PH2B VDDA 0 switch_tg
 
 .control
-save v(SAMP) v(xleg.fine) v(ENC) v(ENF) v(PH1D) v(vdd_sense)
+save v(SAMP) v(xleg.fine) v(ENF) v(PH2) v(vdd_sense)
 
 * rising step and its reference, whose input sits at 1.5 V from the start
 * measures keep seven digits, so SAMP is measured as its distance from the final value
@@ -81,9 +81,9 @@ let residue = v(SAMP) - 1.5
 meas tran rise_end find residue at=8.0u
 meas tran rise_enf when v(ENF)=$half rise=1
 meas tran rise_coarse find residue at=$&rise_enf
-meas tran rise_ph1d when v(PH1D)=$half rise=1
-meas tran rise_start when v(xleg.fine)=0.8 rise=1 td=$&rise_ph1d
-meas tran rise_stop when v(xleg.fine)=1.2 rise=1 td=$&rise_ph1d
+meas tran rise_cycle when v(PH2)=$half fall=last
+meas tran rise_start when v(xleg.fine)=0.8 rise=1 td=$&rise_cycle
+meas tran rise_stop when v(xleg.fine)=1.2 rise=1 td=$&rise_cycle
 alterparam vstart=1.5
 reset
 tran 1n 8.1u 0 2n
@@ -99,9 +99,9 @@ let residue = v(SAMP) - 0.5
 meas tran fall_end find residue at=8.0u
 meas tran fall_enf when v(ENF)=$half rise=1
 meas tran fall_coarse find residue at=$&fall_enf
-meas tran fall_ph1d when v(PH1D)=$half rise=1
-meas tran fall_start when v(xleg.fine)=1.2 fall=1 td=$&fall_ph1d
-meas tran fall_stop when v(xleg.fine)=0.8 fall=1 td=$&fall_ph1d
+meas tran fall_cycle when v(PH2)=$half fall=last
+meas tran fall_start when v(xleg.fine)=1.2 fall=1 td=$&fall_cycle
+meas tran fall_stop when v(xleg.fine)=0.8 fall=1 td=$&fall_cycle
 alterparam vstart=0.5
 reset
 tran 1n 8.1u 0 2n
@@ -119,7 +119,7 @@ let coarse_rise = abs(tran1.rise_coarse)*1e3
 let coarse_fall = abs(tran3.fall_coarse)*1e3
 let offset = tran2.rise_ref_end*1e6
 
-* slew of the fine buffer on its own output, before ENF connects it
+* slew of the fine buffer on its own output before ENF connects it, timed from the only fall of PH2 in the run
 let rise_slew = 0.4/(tran1.rise_stop - tran1.rise_start)/1e6
 let fall_slew = 0.4/(tran3.fall_stop - tran3.fall_start)/1e6
 echo "error_uv = $&error"

@@ -115,8 +115,14 @@ Fine buffer slew read on the supply ramp
    When settle took its phases and enables from clock_gen and buffer_timing, its supplies had to ramp from zero for
    the latches of the hv logic. The first run of that deck (signoff sim signoff/bitsill.toml settle at tt and slow,
    on commit 7f78e1c with the deck changed) printed fine_rise_slew_v_per_us = 0.75 at tt and 0.65 at slow, because
-   the fine buffer's output passed 0.8 V at 98 ns, during the ramp, and the measure took that crossing. The slew
-   measures now start at the rise of PH1D, and the same run at tt gave 5.87 V/us.
+   the fine buffer's output passed 0.8 V at 98 ns, during the ramp, and the measure took that crossing. Starting
+   the slew measures at the rise of PH1D gave 5.87 V/us at tt (commit 665c4a4), but at hot_low in ``make crossings``
+   on that commit the falling output had already passed 1.2 V at 4.05 us, before PH1D rose at 4.056 us, so
+   fall_start failed and signoff marked the settling row not measured there, with error_uv = 2.2e-5 uV printed. The
+   slew measures now start at the fall of PH2, which opens the cycle 2 to 3 ns after the CLK edge (phases bench),
+   ahead of the input step at 4.02 us. With that, settle at hot_low (signoff sim crossings/crossings.toml settle
+   --corner hot_low) met its row at 2.2e-5 uV with a falling slew of 13.5 V/us, and tt printed the same figures as
+   before.
 
 modulator core
 --------------
@@ -185,6 +191,20 @@ OTA offset over its budget
    simulated, and the OTA is not changed here. A larger pair and sinks at a higher overdrive are the likely fix.
    After the OTA's cascode bias and VOCM were changed (commit 029c2f8) the same run gave a sigma of 1.35 mV and
    3.05 mV at the worst seed, still over the budget.
+
+buffer_timing
+-------------
+
+Enable window outside the plan at the passive crossings
+   The phases bench in ``make crossings`` on commit 665c4a4 (doc/crossings.rst) put the end of ENC at 0.90 us and
+   the start of ENF at 0.61 us after PH1D rose at ss_bcs, and at 2.36 and 1.60 us at ff_wcs, against 1.0 to 2.0 us
+   and 0.7 to 1.4 us planned. At tt, slow and fast they lie at 1.30 to 1.60 us and 0.88 to 1.08 us. Each ramp
+   crosses a threshold near VDDA/2, so its time goes as VDDA times the ramp capacitance over the ramp current. At
+   ss_bcs the low resistors give 13.1 uA from bias_gen (bias_start) against 9.0 uA at cold_high, with low
+   capacitance and VDDA at 3.0 V, and ff_wcs has the opposite of each. The spread of 2.6 between the two is wider
+   than the plan's factor of 2, so no ramp capacitor fits both ends. settle, with its window taken from the cells,
+   still met its row at both (2e-5 uV at ss_bcs and 0.0046 uV at ff_wcs). Not fixed yet: a threshold that does not
+   follow VDDA, or a ramp current that tracks the capacitor, would narrow the spread.
 
 logic
 -----
