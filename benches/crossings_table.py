@@ -27,14 +27,14 @@ def rows_of(benches):
     return [row for row in limits.get("spec", []) if row["figure"].split(".")[0] in benches]
 
 
-def goals_of(bench):
-    """The channel's goals on figures of this bench, as (name, min, max)."""
+def own_rows_of(bench):
+    """The channel configuration's own rows (not the locked ones) on figures of this bench, as (name, min, max)."""
     config = tomllib.loads(CHANNEL.read_text())
     found = []
-    for goal in config.get("goal", []):
-        owner, _, name = goal.get("figure", "").partition(".")
+    for row in config.get("spec", []):
+        owner, _, name = row.get("figure", "").partition(".")
         if owner == bench and name:
-            found.append((name, goal.get("min"), goal.get("max")))
+            found.append((name, row.get("min"), row.get("max")))
     return found
 
 
@@ -219,8 +219,8 @@ def report(build, samples, benches, nominal_benches, offset_benches, names):
         lines.append("")
 
     for bench in nominal_benches:
-        goal_rows = []
-        for name, low, high in goals_of(bench):
+        bound_rows = []
+        for name, low, high in own_rows_of(bench):
             limit = " and ".join(part for part in (f"at least {low}" if low is not None else "",
                                                    f"at most {high}" if high is not None else "") if part)
             cells = []
@@ -234,13 +234,13 @@ def report(build, samples, benches, nominal_benches, offset_benches, names):
                     misses.append(f"{bench}.{name} at {corner}: {value:g} against {limit}.")
                 else:
                     cells.append(f"{value:g}")
-            goal_rows.append([name, limit] + cells)
-        if goal_rows:
-            title = f"Goals of {bench}"
+            bound_rows.append([name, limit] + cells)
+        if bound_rows:
+            title = f"Rows of {bench}"
             lines += [title, "-" * len(title), "",
                       f"{bench} has no locked row. It ran once at each crossing on the nominal models, and its",
-                      "figures are held to the goals of signoff/bitsill.toml.", ""]
-            lines += table(["Figure", "Goal"] + names, goal_rows)
+                      "figures are held to the project's own rows in signoff/bitsill.toml.", ""]
+            lines += table(["Figure", "Bound"] + names, bound_rows)
             lines.append("")
 
     offset_rows = []

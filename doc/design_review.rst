@@ -1,10 +1,11 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reading and hand calculation against the specification
-and its locked limits. A second review of the plan added the cases S1 and S2, and a review of the first cut added the cases from C1 on. The table keeps each failing case with its
-severity, the fix taken and the run or test that covers it. Where the covering part is not built yet, the case stands on
-the pending list (signoff/pending).
+The architecture was reviewed before any circuit was designed, by reading and hand calculation against the
+specification and its locked limits. A second review of the plan added the cases S1 and S2, a review of the first cut
+added C1 to C6, and a review of the second landing added W1 to W4 and C7 to C11. W5 was found by the phase bench at
+the crossings. The table keeps each failing case with its severity, the fix taken and the run or test that covers it.
+Where the covering part is not built yet, the case stands on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -73,8 +74,8 @@ the pending list (signoff/pending).
      - level_up is weakest at ss, -20 C with VDDD at 1.08 V and VDDA at 3.6 V, which is no locked corner.
      - Moderate
      - The pull-down is sized for at least three times the pull-up current at that point.
-     - a level_up run outside CI at that point gave a pull-down 8.0 times the pull-up (the deck is not kept in the
-       project)
+     - phases at the crossing cold_high of make crossings, which is that point: level_up on CLK switches rail to rail
+       there with a 6.06 ns delay (doc/crossings.rst)
    * - R10
      - The loop overloads in the top few percent of full scale, and at 1.0 V DC the second integrator runs away.
      - Moderate
@@ -150,3 +151,81 @@ the pending list (signoff/pending).
        drawn blocks only and takes an ideal 10 uA (benches/fine_offset_alone.sp).
      - ota_gain at every corner over 0.6 V per side, and the planted fault
        tests/cases/faults/cascode_bias_diode.patch, which it must catch
+   * - W1
+     - ota_fd had an input-referred offset sigma of 1.351 mV and 3.046 mV at its worst of 30 seeds (make mismatch on
+       commit 029c2f8), against 0.8 mV for int1's pair and switches, so the converter-offset row would fail on int1
+       alone, whose offset reaches the input at full size.
+     - Serious
+     - The input pair is four times larger (160u/1u) and the folding sinks and their bias diodes are 8 um long, which
+       halves their gm for the same current. The pair, the sinks and the top sources were split by hand first.
+     - make mismatch on commit 160e839 (doc/mismatch.rst): sigma 0.653 mV, worst 1.247 mV; ota_gain, ota_loop and
+       the planted fault cascode_bias_diode at every corner
+   * - W2
+     - No bench timed clock_gen or buffer_timing. settle drove its switches from pulse sources at nominal times, and
+       a recorded trial cut PH1 to PH1D below 1 ns with no comparator decision changed, so a later timing redesign had
+       nothing to be checked against.
+     - Moderate
+     - The bench phases holds clock_gen, buffer_timing and level_up under the channel's own switch and latch loads,
+       times every interval from a cycle's own CLK edge, and bounds each with a row that signoff/bitsill.toml adds to
+       the locked ones. settle takes its phases and enables from the same cells.
+     - phases with its rows at tt, slow and fast in CI and at the four crossings (make crossings); settle at every
+       corner
+   * - W3
+     - The gating of ENC by CALLOW and ENF by FALLOW lives in buffer_timing, and with healthy buffers the test modes
+       10 and 11 read the same word, so CI could not see an enable lost in a test mode.
+     - Moderate
+     - The phase bench prints how long ENC and ENF are closed within PH1D in each TM code, and whether SEL follows
+       SHORT, with bounds of 0 ns for ENF in mode 10 and for ENC in mode 11.
+     - phases at tt, slow and fast in CI; make dead-paths outside CI
+   * - W4
+     - CI took 92 of its 120 minutes, and on a machine that runs a cycle 1.4 times slower ``make conversion`` printed
+       nothing for 105 minutes and then ended with a Python traceback, because its ngspice run had a 6,300 s time-out.
+       trtol 7, which cut a cycle by a quarter in a 10-cycle window, stopped full runs at tt and slow.
+     - Moderate
+     - A solver setting is kept only with the same decisions and both integrators within 10 uV over cycles 4 to 13 at
+       every corner, and full runs that finish. trtol 5 passed the window but stopped a full run at slow, as trtol 7
+       did, so the runs keep trtol 3 until the timing cells get clean thresholds. A whole-channel run sets no time
+       limit of its own, reports its time and ngspice's counts every ten cycles, and ends with one line of error.
+     - make solver-window and full runs outside CI (doc/failures.rst, trtol after start-up); conv128 and modes128 in
+       CI; tests/test_solver.py
+   * - W5
+     - The enable window follows VDDA times the ramp capacitance over bias_gen's current, so at the crossings with
+       passives opposite to the transistors it leaves the planned range: ENC ends at 0.90 us and ENF starts at
+       0.61 us at ss_bcs, and 2.36 and 1.60 us at ff_wcs, where ENF is closed for 2.37 us of PH1D.
+     - Moderate
+     - Not fixed yet. settle still meets its row at both crossings with the window of the cells. A threshold that
+       does not follow VDDA, or a ramp current that tracks the capacitor, is the likely fix.
+     - phases at ss_bcs and ff_wcs in make crossings (listed on signoff/pending)
+   * - C7
+     - ota_gain gave no figure at the crossing ss_bcs. Its operating point at -0.6 V per side carried 120 uA through
+       an ideal closure into a summing node at -0.82 V, a false solution of the bench that transients of int1 do not
+       show.
+     - Moderate
+     - ota_gain and ota_offset reach each point by continuation from the last solution and refuse an operating point
+       in which a closure carries more than 1 nA (ota_offset also more than 1 uV across it).
+     - make crossings (ota_gain at ss_bcs); the planted fault cascode_bias_diode at tt, slow and fast
+   * - C8
+     - layout/merge_fingers.py added junction areas by position, though Magic names a finger's diffusions in either
+       order, so fold1 and fold2 carried 6 um2 too much and tail 10.5 um2 too little.
+     - Minor
+     - Each finger's areas and perimeters go to the net they sit on, and a garbled transistor line stops the merge.
+     - tests/test_merge.py (a swapped finger in both orders, dummies, another length, three spoiled files, and the
+       per-net totals of the extracted core)
+   * - C9
+     - benches/fine_noise.py made the fine_noise figure with no test of its reader or its input referral.
+     - Minor
+     - The script is split into functions with a strict raw-file reader.
+     - tests/test_fine_noise.py (a known answer of 16 nV/rtHz, wrong devices that would change it, and garbled,
+       truncated and missing inputs)
+   * - C10
+     - tests/test_power.py accepted 0.1 to 100 uA around a figure of 1.45 uA.
+     - Minor
+     - The controller current is held within 30 % of 1.45 uA, which fails on half or twice the figure.
+     - tests/test_power.py
+   * - C11
+     - The int1 capacitor and switch network was copied into three OTA benches, which had drifted from
+       analog/integrator.spice (no 10 fF top-plate and 30 fF output wires), the netlist that the model reads.
+     - Minor
+     - The network is the subcircuit int1_net in analog/integrator.spice, taken by the integrator and the benches.
+     - ota_gain and ota_offset gave the same figures before and after the move; tests/test_loop.py reads 9, 80, 45,
+       18 and 100 units

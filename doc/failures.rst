@@ -76,6 +76,31 @@ Cost of a cycle
      18 % fewer than with the 20 ns step, but has not run a whole conversion. trtol 5 with the 200 ns step stopped at
      80.9 us at tt ("trouble with node vref", 0.9 us after a CLK rise).
 
+trtol after start-up
+   The whole-channel runs raise trtol from the 1 that ngspice forces with XSPICE devices once 30 us have passed.
+   A rule decides each setting. Over cycles 4 to 13 at tt, slow and fast (``make solver-window``, the bench
+   solver_window) every comparator decision must equal the one at trtol 3, and both integrators must end each
+   PH2 within 10 uV of it. Full conv128 runs at every corner and modes128 at tt must then finish and meet their
+   rows. Three settings were tried, and none passed, so the runs keep trtol 3.
+
+   1. trtol 7 cut a cycle to 1,584 accepted and 538 rejected points and 7,217 iterations in a 10-cycle window,
+      with the same decisions, but full conv128 runs on commit 7f78e1c stopped at 113.638 us at slow ("timestep
+      too small ... cause unrecorded") and at 752.03 us at tt ("trouble with node vref"). A copy of commit 1acf850
+      with trtol 7 passed 113.6 us at slow, because its pauses every ten cycles move the time points, and then
+      stopped at 352.043 us, 43 ns after a CLK rise ("cause unrecorded").
+   2. The same copy with ``.option itl4=40`` made exactly the same counts as with the default limit of 10 up to
+      160 us, so no time point had needed more than ten iterations, and the run was stopped there.
+   3. trtol 5 on commit a47c019 passed the window rule at all three corners: no decision differed, the integrators
+      stayed within 4.3 uV at tt and slow and 2.2 uV at fast, and the window cost 11.1 to 11.7 % fewer iterations
+      and 12.6 to 13.3 % fewer accepted points. Full runs of the same commit with trtol 5 (signoff sim, conv128 at
+      tt, slow and fast and modes128 at tt, side by side) cost about 7,970 iterations, 1,750 accepted and 620
+      rejected points a cycle at tt, but conv128 at slow stopped at 641.123 us ("cause unrecorded"), 1.12 us after
+      a CLK rise, where the fine ramp of buffer_timing reaches its threshold inverter.
+
+   Every stop sits where a slow ramp meets a plain inverter's threshold in buffer_timing or clock_gen, or on the
+   phase edges that follow, and it moves with the time points. The cure belongs in those cells (clean thresholds
+   and fewer switching events), and a higher trtol is to be tried again after it.
+
 input buffers
 -------------
 

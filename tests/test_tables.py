@@ -88,14 +88,14 @@ def test_extracted_cells_refuse_missing_or_empty_netlists(tmp_path):
         crossings_table.extracted_cells(tmp_path, "settle", "slow")
 
 
-def test_goals_of_one_bench(tmp_path, monkeypatch):
+def test_own_rows_of_one_bench(tmp_path, monkeypatch):
     config = tmp_path / "channel.toml"
-    config.write_text('[[goal]]\nfigure = "phases.lag_ns"\nmin = 5\n'
-                      '[[goal]]\nfigure = "phases.window_us"\nmin = 1.0\nmax = 2.0\n'
-                      '[[goal]]\nfigure = "settle.error_uv"\nmax = 50\n')
+    config.write_text('[[spec]]\nname = "lag"\nfigure = "phases.lag_ns"\nmin = 5\n'
+                      '[[spec]]\nname = "window"\nfigure = "phases.window_us"\nmin = 1.0\nmax = 2.0\n'
+                      '[[spec]]\nname = "error"\nfigure = "settle.error_uv"\nmax = 50\n')
     monkeypatch.setattr(crossings_table, "CHANNEL", config)
-    assert crossings_table.goals_of("phases") == [("lag_ns", 5, None), ("window_us", 1.0, 2.0)]
-    assert crossings_table.goals_of("ota_gain") == []
+    assert crossings_table.own_rows_of("phases") == [("lag_ns", 5, None), ("window_us", 1.0, 2.0)]
+    assert crossings_table.own_rows_of("ota_gain") == []
 
 
 def test_within_both_bounds():
