@@ -95,7 +95,8 @@ trtol after start-up
       and 12.6 to 13.3 % fewer accepted points. Full runs of the same commit with trtol 5 (signoff sim, conv128 at
       tt, slow and fast and modes128 at tt, side by side) cost about 7,970 iterations, 1,750 accepted and 620
       rejected points a cycle at tt, but conv128 at slow stopped at 641.123 us ("cause unrecorded"), 1.12 us after
-      a CLK rise, where the fine ramp of buffer_timing reaches its threshold inverter.
+      a CLK rise, where the fine ramp of buffer_timing reaches its threshold inverter. The other four runs had
+      passed 960 us (conv128 at tt and fast) and 1040 us (modes128) when they were stopped to free the machine.
 
    Every stop sits where a slow ramp meets a plain inverter's threshold in buffer_timing or clock_gen, or on the
    phase edges that follow, and it moves with the time points. The cure belongs in those cells (clean thresholds
