@@ -207,6 +207,11 @@ ota_gain without a figure at ss_bcs
    hot_low, ss_bcs and ff_wcs, signoff sim gave 89.5, 88.9 and 89.6 dB at tt, slow and fast, and the planted
    fault cascode_bias_diode 59.6, 59.5 and 59.4 dB there (all on the resized OTA below).
 
+   In ``make crossings`` on commit 1f6822f the nominal run at ss_bcs read 87.0 dB, but seeds 1 and 4 of the four
+   run there stopped at swing -0.6 V, where the step from -0.5 V landed on a point whose closure carried 85 and
+   36 uA, which the bench refuses. The seeds' figures there are for information only, and the case stands on
+   signoff/pending. Smaller steps near the end of the swing are the next thing to try.
+
 ota_gain without an operating point at slow after the resize
    The first run of the resized OTA (160u/1u pair, 8 um sinks) found no operating point at all at swing 0 at slow
    (gmin stepping, source stepping and the transient fallback all failed), because the bench's fixed guesses
