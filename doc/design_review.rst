@@ -55,8 +55,8 @@ Where the covering part is not built yet, the case stands on the pending list (s
      - Three test-mode frames in one run would take 27 to 35 minutes against the 30-minute limit of a run.
      - Moderate
      - modes128 runs each test mode as its own run, and the cost of the whole circuit per cycle is measured and kept in
-       the README. A cycle costs about 24 s, not 4 to 5 s, so each run needs about 65 minutes and the runs go side by
-       side with a 105-minute bench limit.
+       the README. In the CI run of commit 1f6822f a cycle cost about 30 s side by side, not 4 to 5 s, each of the six
+       whole-channel runs took 77 to 85 minutes, and the benches allow 130 minutes.
      - modes128 at tm = 1, 2 and 3 as three runs; README, simulation cost
    * - R7
      - The switched-capacitor CMFB starts from an arbitrary voltage and needs about 30 cycles to settle, which spoils the

@@ -26,68 +26,104 @@ scale is ±1.0 V differential about a 1.0 V common mode.
 ## Results
 
 The figures below come from the run of `signoff run signoff/bitsill.toml` that .ci/run made on a clean clone of
-commit 07a3338 on 2026-12-24, with an empty HOME. .ci/run exited 0 after 5508 s (92 minutes) on this machine's 8
-cores, of which its first 15 minutes shared the machine with a `make crossings` run on two cores. signoff/bitsill.toml ended in SIGNOFF OPEN, with every failure on signoff/pending, and
-signoff/buffer_fine.toml in SIGNOFF PASS. The fine buffer is drawn, so every bench that holds it simulates its
-extracted netlist with the fingers merged (see below). Every block bench takes IB and VOCM from bias_gen, as the
-channel does, except fine_offset_drawn, whose bench may hold drawn blocks only. The other blocks are schematics with the kit's junction
+commit 1f6822f on 2026-12-24, with an empty HOME. .ci/run exited 0 after 5231 s (87 minutes) on this machine's 8
+cores, of which its first 30 minutes shared the machine with a `make crossings` run on two cores.
+signoff/bitsill.toml ended in SIGNOFF OPEN, with every failure on signoff/pending, and signoff/buffer_fine.toml in
+SIGNOFF PASS. The fine buffer is drawn, so every bench that holds it simulates its extracted netlist with the
+fingers merged (see below). Every block bench takes IB and VOCM from bias_gen, as the channel does, except
+fine_offset_drawn, whose bench may hold drawn blocks only. The other blocks are schematics with the kit's junction
 areas and estimated wire and plate loads. signoff marks every row "met on the schematic" while any block of its
 bench has no layout.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
 | fine_offset, worst of 16 seeds, choppers running | at most 100 uV | 10.8 uV | 11.0 uV | 15.4 uV | extracted fine buffer |
-| settling, after a 1.0 V step | at most 50 uV | 7.4e-4 uV | 0.023 uV | 5.8e-5 uV | extracted fine buffer |
-| ota_gain, worst of five points over ±0.6 V per side, bias_gen's bias | at least 66 dB | 80.5 dB | 79.3 dB | 81.2 dB | schematic |
+| settling, after a 1.0 V step, phases from the timing cells | at most 50 uV | 6.0e-4 uV | 0.020 uV | 9e-6 uV | extracted fine buffer |
+| ota_gain, worst of five points over ±0.6 V per side, reached by continuation, bias_gen's bias | at least 66 dB | 89.5 dB | 88.9 dB | 89.6 dB | schematic |
 | coarse_stability | at least 45 deg | 83.5 | 84.2 | 82.1 | schematic |
-| fine_stability, both chopper states, unloaded and loaded | at least 45 deg | 63.0 | 64.6 | 60.3 | extracted fine buffer |
-| ota_stability, voltage and current injection | at least 45 deg | 83.2 | 83.7 | 82.6 | schematic |
-| ota_cm_stability | at least 45 deg | 84.7 | 84.7 | 84.7 | schematic |
+| fine_stability, both chopper states, unloaded and loaded | at least 45 deg | 63.1 | 64.8 | 60.4 | extracted fine buffer |
+| ota_stability, voltage and current injection | at least 45 deg | 77.4 | 77.8 | 76.8 | schematic |
+| ota_cm_stability | at least 45 deg | 85.4 | 85.4 | 85.5 | schematic |
 | bias_startup, worst of a 1 us and a 1 ms ramp | at most 20 us | 0.039 us | 0.042 us | 0.031 us | schematic |
 | fine_noise (stretch), unchopped .noise at 15.6 kHz | at most 20 nV/rtHz | 19.5 | 17.7 | 21.5 (missed) | extracted fine buffer, estimate |
-| conversion, OSR-128 conversion of +0.75 V | at most 14.6 mV | 0.03 mV | 0.03 mV | 0.27 mV | transistors |
-| model_agreement, the same conversion against the model | at most 9.7 mV | 0.24 mV | 0.24 mV | 0.49 mV | transistors and model |
-| supply_current, analog and logic | at most 1100 uA | 746.6 uA | | | transistors, controller estimated |
+| conversion, OSR-128 conversion of +0.75 V | at most 14.6 mV | 0.03 mV | 0.03 mV | 0.03 mV | transistors |
+| model_agreement, the same conversion against the model | at most 9.7 mV | 0.00 mV | 0.00 mV | 0.00 mV | transistors and model |
+| supply_current, analog and logic | at most 1100 uA | 746.5 uA | | | transistors, controller estimated |
 | test_modes, worst of tm = 1, 2, 3 | at most 14.6 mV | 0.03 mV | | | transistors |
 | fine_offset_drawn, worst of 16 seeds, buffer_fine.toml | at most 100 uV | 8.9 uV | | | extracted fine buffer and switch |
 
-The conversion of +0.75 V should read 24576. The channel read 24577 at tt and slow and 24585 at fast, and the model,
-with the OTA gain of ota_gain at the same corner, read 24569 at every corner. In the test modes the shorted inputs
-read 0 (tm = 1), and coarse only and fine only both read 24577 (tm = 2 and 3). The settling figure lies below the
-simulator's resolution: the fine buffer settles with a time constant near 20 ns over 2.9 us, and the step run and
-its reference run end within a few hundredths of a microvolt. The operating points of the fine buffer's benches
-are reached by ngspice's transient fallback since they take bias_gen, which signoff notes (doc/failures.rst). The rows of the model (offset, sndr, ntf, stf, levels, inband_noise), of
-the logic bench, the reset test and the flow have no bench yet and stand on the pending list with their planted
-faults.
+The conversion of +0.75 V should read 24576. The channel read 24577 at every corner, and so did the model with the
+OTA gain of ota_gain at the same corner. In the test modes the shorted inputs read 0 (tm = 1), and coarse only and
+fine only both read 24577 (tm = 2 and 3). The settling figure lies below the simulator's resolution: the fine
+buffer settles with a time constant near 20 ns over 2.9 us, and the step run and its reference run end within a
+few hundredths of a microvolt. The operating points of fine_loop, fine_noise and fine_offset are reached by
+ngspice's transient fallback since they take bias_gen, which signoff notes (doc/failures.rst). The rows of the
+model (offset, sndr, ntf, stf, levels, inband_noise), of the logic bench, the reset test and the flow have no
+bench yet and stand on the pending list with their planted faults, as does the datasheet.
 
-The supply figure at tt is 745.2 uA from VDDA and 0.005 uA from the level shifters' and drivers' VDDD, averaged over
-the frame, and 1.45 uA for the controller. The controller's share is an estimate from OpenSTA's power of the
+The supply figure at tt is 745.0 uA from VDDA and 0.005 uA from the level shifters' and drivers' VDDD, averaged
+over the frame, and 1.45 uA for the controller. The controller's share is an estimate from OpenSTA's power of the
 synthesized netlist on the typical library, with the activity of the gate-level directed test (make rtl-power).
+The same run drew 637.1 uA at slow and 921.9 uA at fast, which no row limits.
+
+### Phases and enables
+
+The bench phases (benches/phases.sp) holds clock_gen, buffer_timing and level_up under the switch and latch loads
+that the channel hangs on each phase and enable, with a comparator on LATCH, over a reset cycle and every TM code.
+It times each interval from the CLK edge that starts its cycle. The locked limits have no row for these intervals,
+so signoff/bitsill.toml adds its own 30 rows, which CI judges at tt, slow and fast like the locked ones. All 30 were
+met in the CI run above. The main figures:
+
+| Figure | Bound | tt | slow | fast |
+|---|---|---|---|---|
+| non-overlap, PH2D falling to PH1 rising | 10 to 40 ns | 16.2 ns | 15.6 ns | 17.8 ns |
+| PH1D falling after PH1 (bottom-plate sampling) | at least 5 ns | 13.5 ns | 12.9 ns | 14.8 ns |
+| LATCH rising to Q valid | at most 10 ns | 1.71 ns | 1.82 ns | 1.60 ns |
+| ENC end after PH1D rising | 1.0 to 2.0 us | 1.49 us | 1.60 us | 1.30 us |
+| ENF start after PH1D rising | 0.7 to 1.4 us | 1.01 us | 1.08 us | 0.88 us |
+| ENF closed within PH1D, TM 00 | at least 2.5 us | 2.96 us | 2.89 us | 3.09 us |
+| ENF closed in TM 10, ENC closed in TM 11 | 0 ns | 0 | 0 | 0 |
+| level_up delay on CLK | at most 15 ns | 5.32 ns | 6.56 ns | 4.44 ns |
+
+At the crossings ss_bcs and ff_wcs the enable window leaves its bounds, because its ramps go as VDDA times the ramp
+capacitance over bias_gen's current (doc/crossings.rst, doc/design_review.rst W5). settle still meets its row there.
+Both cases stand on signoff/pending.
 
 Two planted faults run in CI and were caught in that run: tests/cases/faults/cascode_bias_diode.patch (the OTA's
-cascode bias device with its gate on its own drain, caught by ota_gain) and
+cascode bias device with its gate on its own drain, caught by ota_gain at 59.4 to 59.6 dB) and
 tests/cases/faults/layout_chopper_phase.patch (an input chopper gate of the drawn buffer on the wrong phase, caught
-by LVS). doc/test_modes.rst holds the dead-path runs (`make dead-paths`, run on commit a56cb82 with the extracted fine
-buffer, in 71 minutes on four cores), doc/crossings.rst the short benches at
-the crossings of the specification's ranges (`make crossings` on 07a3338, every row met except ota_gain at ss_bcs,
-which gives no figure and is listed on signoff/pending), and doc/mismatch.rst the block offsets for the
-model (`make mismatch`). None of these three runs in CI.
+by LVS). doc/test_modes.rst holds the dead-path runs (`make dead-paths`, run on commit a56cb82 with the extracted
+fine buffer and the OTA before its resize), doc/crossings.rst the short benches at the crossings of the
+specification's ranges (`make crossings` on 1f6822f), and doc/mismatch.rst the block offsets for the model
+(`make mismatch` on 160e839, ota_fd at a sigma of 0.653 mV). None of these three runs in CI.
 
 ### Simulation cost
 
 The whole channel has about 640 transistors, and ngspice spends most of a run evaluating them. A run of one OSR-128
 frame with its warm-up is 164 cycles (1312 us). The whole-channel decks use KLU, raise trtol to 3 after 30 us and
-keep a 20 ns maximum step (doc/failures.rst). In the CI run above the six whole-channel runs took 83 to 89 minutes
-each, side by side: conv128 89 minutes at tt and slow and 87 at fast, modes128 88 minutes at tm = 1 and 83 at
-tm = 2 and 3, about 32 s a cycle. The benches allow 110 minutes each. A trial of clock_gen and buffer_timing with
-fewer switching clusters cut only 7 to 8 % of the points a cycle and was not kept (doc/failures.rst).
+keep a 20 ns maximum step. Each run pauses every ten cycles and prints the time reached, the minutes elapsed and
+ngspice's counts so far (`make conversion` shows these lines as it goes), and conv128 and modes128 print the counts
+of the whole run and of an average cycle after 30 us. ngspice's counts for conv128 at tt in the CI run above:
 
-Ten cycles after start-up (32 to 112 us), timed with a scratch command bench outside CI on the design of that
-commit with six or seven runs side by side, took 346 s at tt, 390 s at slow and 350 s at fast, and the first 32 us
-took 164 to 214 s. The drawn fine buffer made a cycle dearer than on the schematic (about 2,650 accepted points a
-cycle against 1,984), because of its extracted capacitors. The plan assumed 4 to 5 s a cycle, and CI's aim of 30
-minutes needs about 11 s. CI's time follows the longest whole-channel run, and a machine with 2 cores would run
-them three at a time, which does not fit CI's 120 minutes.
+| ngspice counter (rusage) | Whole run | A cycle after 30 us |
+|---|---|---|
+| Transient iterations | 1,457,758 | 8,776 |
+| Accepted timepoints | 325,787 | 1,958 |
+| Rejected timepoints | 117,900 | 708 |
+
+At slow and fast a run took 1,463,912 and 1,438,483 iterations, and modes128 1,365,095 to 1,465,697. The six
+whole-channel runs went side by side and took 77.0 to 84.9 minutes each (conv128 83.8, 84.9 and 83.4 minutes at tt,
+slow and fast, modes128 84.5, 78.4 and 77.0 minutes at tm = 1, 2 and 3), about 30 s a cycle. The benches allow 130
+minutes each, about 1.5 times the longest of them. Before the run, CI's time was estimated from the CI run of commit
+07a3338 (whole-channel runs of 83 to 89 minutes) as the longest whole-channel run plus about 5 minutes of build,
+tests and the drawn block's configuration, 90 to 95 minutes. It took 87 minutes, against the aim of 75 minutes, and
+a machine with 2 cores would run the six whole-channel runs three at a time, which does not fit CI's 120 minutes.
+
+trtol 5 and 7 after start-up cut a cycle's iterations by 11 % and 19 %, with the same decisions over ten cycles
+(trtol 5 in `make solver-window`, trtol 7 in an earlier window run), but each stopped a full conv128 run at slow
+where a slow ramp meets a threshold inverter in buffer_timing or clock_gen, so the runs keep trtol 3
+(doc/failures.rst, trtol after start-up). A trial of clock_gen and buffer_timing with fewer switching clusters cut
+only 7 to 8 % of the points a cycle and was not kept.
 
 ### Fine buffer layout
 
@@ -108,8 +144,8 @@ which includes the metal5 plates). signoff/bitsill.toml gives the block its layo
 simulates the extracted netlist. Magic's netlist holds each finger and dummy as its own transistor (114 against
 the schematic's 48), which made a whole-channel cycle about 40 % dearer, so signoff/bitsill.toml takes it through
 layout/merge_fingers.py, which joins fingers that share all four nets and their length into one device with the
-widths and junction areas added, drops dummies that lie wholly on one net or on the rails, and keeps every
-capacitor. The figures on the extracted buffer are those of the CI run in the table above.
+widths added and each finger's junction areas added to the net it sits on, drops dummies that lie wholly on one net
+or on the rails, and keeps every capacitor. The figures on the extracted buffer are those of the CI run in the table above.
 
 signoff/buffer_fine.toml judges the row fine_offset_drawn on the extracted buffer alone, with the bench's sampling
 switch drawn too (layout/switch_tg.py, 161 um2), because signoff holds a row to the schematic while any block of its
@@ -124,11 +160,12 @@ Two commands do all of the set-up on a fresh machine of this kind, from the repo
 
 | Command | What it does |
 |---|---|
-| `make conversion` | builds the controller and runs one whole-channel OSR-128 conversion of +0.75 V at the typical corner, printing its code and its error against the input and the model, in about an hour on one core |
+| `make conversion` | builds the controller and runs one whole-channel OSR-128 conversion of +0.75 V at the typical corner, printing the time reached, the minutes elapsed and ngspice's counts every ten cycles, and at the end its code and its error against the input and the model, or one line of error; 84 minutes in CI beside five other runs |
 | `make test` | builds everything, runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make mismatch` | runs the block offset benches of buffer_coarse, ota_fd and the comparator at tt with seeds 1 to 30 and writes doc/mismatch.rst, in about 10 minutes on two cores |
-| `make dead-paths` | runs modes128 at tt in coarse only and fine only mode on copies with a dead coarse or a dead fine path, side by side, and writes doc/test_modes.rst, in about 90 minutes on four cores |
-| `make crossings` | runs the short benches at the four crossings of crossings/crossings.toml and writes doc/crossings.rst, in about 12 minutes on two cores |
+| `make dead-paths` | runs modes128 at tt in coarse only and fine only mode on copies with a dead coarse or a dead fine path, side by side, and writes doc/test_modes.rst (71 minutes on four cores on commit a56cb82) |
+| `make solver-window SOLVER_TRTOL=N` | runs cycles 4 to 13 of the whole channel at tt, slow and fast with trtol 3 and N, six runs side by side, and compares their decisions and integrator outputs, in about 12 minutes on six cores |
+| `make crossings` | runs the short benches at the four crossings of crossings/crossings.toml and writes doc/crossings.rst, in 50 minutes on two cores beside other runs (commit 1f6822f) |
 
 The project needs the sign-off command `signoff`, which is installed on these machines and judges every locked row.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
