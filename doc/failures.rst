@@ -431,3 +431,36 @@ Buffer benches reach their operating point by the transient fallback
    did not change this in fine_loop at slow (signoff sim outside CI). In hand runs of that deck, guesses for 12 of
    the fine buffer's 22 internal nodes did not help either, while guesses for all 22, rounded to 0.1 V from the
    fallback's solution, let the operating point converge at once. The benches do not carry such guesses yet.
+
+model
+-----
+
+Capacitor counts misread from the netlist
+   The first reader of analog/integrator.spice matched each unit by its instance name and by w= ahead of l= on one
+   line, and took no m=. On copies of the netlist with one unit of c1 on each side written with l= first, split by
+   a continuation line or renamed, it read c1 = 8 where 9 are drawn. With m=2 on one unit a side it read 9 where
+   the circuit has 10, and with one unit a side moved onto the nets of c2 it still read 9:80 where the circuit is
+   8:81. A ratio error of 0.6 % already misses the stf row. The reader now expands int1_net into the integrator at
+   each stage, takes every cap_cmim with its parameters in any order, continuation lines and m=, and counts a unit
+   by the two nets it joins. A unit on a pair of nets that no array of its stage joins, or of a second shape in its
+   stage, is refused. The same five copies read 9, 9, 9, 10 and 8:81 (tests/test_netlist.py).
+
+In-band noise of the ideal loop below the specification's NTF
+   model_noise reads -6.89 dB against the window of -3 to 3 dB (signoff sim model_noise at tt on commit bbc0ecf).
+   The loop's in-band noise is -117.99 dBFS where 1/3 of error power through (z - 1)^2 / (z^2 - 1.225 z + 0.4415)
+   predicts -111.09 dBFS over the same 1014 bins. Three checks of the measurement were run by hand on the same
+   commit and loop, none of which brings the figure into the window, so the row stays on signoff/pending.
+
+   #. Integration of the prediction. A trapezoid over 2,000,001 points of the continuous NTF from DC to
+      125 kHz/1024 gives 3.938e-12 against 3.887e-12 summed over the counted bins, 0.06 dB apart. With the
+      measured noise completed by the predicted power of the DC and tone bins it leaves out, the figure is
+      -6.63 dB.
+   #. The window's noise bandwidth. A 4-term Blackman-Harris window (noise bandwidth 2.00 bins against 1.50 for
+      Hann) with five guard bins gives -6.74 dB, and no window at all, which the coherent tone allows, gives
+      -6.85 dB. The Hann scaling therefore neither loses noise nor lets out-of-band noise leak in.
+   #. The band edge and the record. 2^22 cycles give -7.32 dB at the band edge of 122.07 Hz, and -7.05 and
+      -7.27 dB at 1.5 and 2 times that edge. 2^20 cycles give -7.13 and -7.22 dB at 1.5 and 2 times the edge.
+
+   The loop's own linearised NTF, with the quantizer gain 4.3103 fitted by model_ntf, predicts nearly the same
+   noise (-6.82 dB), so the gap is not in the NTF. The likely cause is that the one-bit quantizer's error
+   in this loop is neither white nor of power 1/3 at low frequencies, which the linear model takes for granted.
