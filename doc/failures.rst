@@ -464,5 +464,5 @@ In-band noise of the ideal loop below the specification's NTF
    The loop's own linearised NTF, with the quantizer gain 4.3103 fitted by model_ntf, predicts nearly the same
    noise (-6.82 dB), so the gap is not in the NTF. It is in the error. In a hand run of the same loop, the error
    e = y - k v2 with k = 4.3103 carries 0.42 of power in all, but its density within the band is 6.65 dB below
-   that of white noise of power 1/3, which the linear model assumes. The one-bit quantizer's error is correlated
-   with the loop's state, so the prediction of the specification's row does not hold for this loop.
+   that of white noise of power 1/3, which the linear model assumes. The one-bit quantizer's error is far from white
+   within the band, so the row's prediction does not hold for this loop.
