@@ -40,6 +40,29 @@ def accumulate(bits):
     return acc1, acc2
 
 
+def frame_for(acc1, acc2, osr):
+    """A frame of bits whose accumulators end at acc1 and acc2.
+
+    With p ones at positions k, acc1 = 2p - M and acc2 = 2 S - M(M-1)/2, where S sums the weights M-1-k of the
+    ones. The ones take the heaviest weights that still leave the rest reachable.
+    """
+    ones, odd_ones = divmod(acc1 + osr, 2)
+    weight, odd_weight = divmod(acc2 + frame_levels(osr), 2)
+    if odd_ones or odd_weight or not 0 <= ones <= osr:
+        raise ValueError(f"no frame at OSR {osr} ends at acc1 = {acc1}, acc2 = {acc2}")
+    if not ones * (ones - 1) // 2 <= weight <= ones * (2 * osr - ones - 1) // 2:
+        raise ValueError(f"no frame at OSR {osr} ends at acc1 = {acc1}, acc2 = {acc2}")
+    bits = []
+    for position in range(osr):
+        step = osr - 1 - position
+        take = ones > 0 and weight - step >= (ones - 1) * (ones - 2) // 2
+        if take:
+            ones -= 1
+            weight -= step
+        bits.append(1 if take else 0)
+    return bits
+
+
 def word(bits, osr):
     """The frame's 16-bit word and overrange flag from its bits y[0] .. y[M-1]."""
     if len(bits) != osr:

@@ -70,3 +70,40 @@ def test_overrange_threshold():
     # |acc1| = 116 and no saturation
     code, overrange = decimator.word([0] * 4 + [1, 0] * 2 + [1] * 120, 128)
     assert (code, overrange) == (28432, False)
+
+
+# accumulators that round to either side of both saturation edges, with |acc1| inside the overrange limit
+EDGES = [
+    (128, 104, 7758, 32767),
+    (128, 108, 7744, 32768),
+    (128, -108, -7744, -32768),
+    (128, -112, -7730, -32769),
+    (512, 434, 129268, 32767),
+    (512, 434, 129272, 32768),
+    (512, -486, -129088, -32768),
+    (512, -486, -129092, -32769),
+]
+
+
+@pytest.mark.parametrize("osr, acc1, acc2, rounded", EDGES)
+def test_saturation_edges(osr, acc1, acc2, rounded):
+    bits = decimator.frame_for(acc1, acc2, osr)
+    assert len(bits) == osr
+    assert decimator.accumulate(bits) == (acc1, acc2)
+    assert abs(acc1) <= decimator.overrange_limit(osr)
+    code, overrange = decimator.word(bits, osr)
+    assert code == min(max(rounded, -32768), 32767)
+    assert overrange == (rounded in (32768, -32769))
+
+
+def test_frame_for_reaches_both_ends():
+    assert decimator.frame_for(128, 128 * 127 // 2, 128) == [1] * 128
+    assert decimator.frame_for(-512, -512 * 511 // 2, 512) == [0] * 512
+    assert decimator.frame_for(-2, 3 - 1 - 2, 4) == [1, 0, 0, 0]
+    assert decimator.frame_for(-2, -3 - 2 - 1, 4) == [0, 0, 0, 1]
+
+
+@pytest.mark.parametrize("acc1, acc2", [(3, 0), (0, 1), (130, 0), (0, 8130), (126, -8000)])
+def test_frame_for_refuses_unreachable_accumulators(acc1, acc2):
+    with pytest.raises(ValueError):
+        decimator.frame_for(acc1, acc2, 128)

@@ -36,7 +36,8 @@ def test_make_rtl_test():
 
 
 # each patch is a deliberate test bug applied to a copy of the controller
-@pytest.mark.parametrize("bug", ["late_bit", "running_mode", "chop_phase", "short_warmup"])
+@pytest.mark.parametrize("bug", ["late_bit", "running_mode", "chop_phase", "short_warmup", "saturation_high",
+                                 "saturation_low"])
 def test_bench_rejects_planted_bug(tmp_path, bug):
     assert shutil.which("patch"), "patch is not installed"
     copy = tmp_path / "rtl" / "bitsill_ctrl.sv"
@@ -46,8 +47,13 @@ def test_bench_rejects_planted_bug(tmp_path, bug):
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True, text=True)
     assert copy.read_text() != RTL.read_text()
     run = run_bench(copy, tmp_path)
+
+    # caught only by a bench that ran to its end and counted the failures, never by a crash
+    result = figures(run.stdout)
+    assert "cycles" in result and "failures" in result, run.stdout[-2000:] + run.stderr[-2000:]
+    assert result["failures"] > 0
+    assert "tb_frame failed" in run.stderr + run.stdout
     assert run.returncode != 0
-    assert figures(run.stdout).get("failures", 1) > 0
 
 
 # the synthesized netlist runs the same directed test

@@ -3,7 +3,8 @@
 module tb_frame;
 
     localparam int WARMUP = 32;
-    localparam int FRAMES = 56;
+    localparam int EDGE_FIRST = 56;
+    localparam int FRAMES = 64;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -23,13 +24,14 @@ module tb_frame;
     always #4000 clk = ~clk;
 
     // frame schedule
-    typedef enum int {DC, RANDOM, ALL_HIGH, ALL_LOW, COUNT, FRONT} kind_t;
+    typedef enum int {DC, RANDOM, ALL_HIGH, ALL_LOW, COUNT, FRONT, EDGE} kind_t;
 
     logic       plan_osr[FRAMES];
     logic [1:0] plan_tm[FRAMES];
     kind_t      plan_kind[FRAMES];
     real        plan_level[FRAMES];
     int         plan_change[FRAMES];
+    int         plan_acc2[FRAMES];
 
     task automatic plan(input int f, input logic big, input logic [1:0] mode, input kind_t kind,
                         input real level, input int change);
@@ -38,6 +40,11 @@ module tb_frame;
         plan_kind[f] = kind;
         plan_level[f] = level;
         plan_change[f] = change;
+    endtask
+
+    task automatic plan_edge(input int f, input logic big, input int acc1, input int acc2);
+        plan(f, big, 2'b00, EDGE, acc1, 1);
+        plan_acc2[f] = acc2;
     endtask
 
     // change: 1 on drdy (cycle 1 of the frame before), 0 in cycle 0, -1 in the eof cycle
@@ -78,12 +85,22 @@ module tb_frame;
         plan(31, 1'b0, 2'b00, COUNT, -122, 1);
         plan(32, 1'b0, 2'b00, FRONT,  120, 1);
         plan(33, 1'b0, 2'b00, FRONT, -120, 1);
-        for (int f = 34; f < FRAMES; f++) begin
+        for (int f = 34; f < EDGE_FIRST; f++) begin
             if (f % 2)
                 plan(f, f % 3 == 0, 2'(f), RANDOM, 0.0, (f % 4 == 1) ? -1 : 1);
             else
                 plan(f, f % 3 == 0, 2'(f), DC, 1.9 * ((f * 37) % 41) / 40.0 - 0.95, (f % 4 == 0) ? 0 : 1);
         end
+
+        // words that round to 32767, 32768, -32768 and -32769, with acc1 inside the overrange limit
+        plan_edge(56, 1'b0,  104,    7758);
+        plan_edge(57, 1'b0,  108,    7744);
+        plan_edge(58, 1'b0, -108,   -7744);
+        plan_edge(59, 1'b0, -112,   -7730);
+        plan_edge(60, 1'b1,  434,  129268);
+        plan_edge(61, 1'b1,  434,  129272);
+        plan_edge(62, 1'b1, -486, -129088);
+        plan_edge(63, 1'b1, -486, -129092);
     endtask
 
     // fixed-seed generator for the random frames
@@ -97,6 +114,7 @@ module tb_frame;
 
     // bit y[n] of frame f, chained so that y[0] and y[M-1] differ from both neighbours
     real state = 0.0;
+    int edge_ones, edge_weight;
     task automatic frame_bit(input int f, input int n, input int m, output int y);
         int polarity;
         int j, middle, ones;
@@ -104,7 +122,21 @@ module tb_frame;
         j = n - 2;
         middle = m - 4;
         ones = ($rtoi(plan_level[f]) + middle) / 2;
-        if (n == 0 || n == m - 2)
+
+        // an edge frame puts its ones on the heaviest weights m-1-n that leave the rest of acc2 reachable
+        if (plan_kind[f] == EDGE) begin
+            if (n == 0) begin
+                edge_ones = ($rtoi(plan_level[f]) + m) / 2;
+                edge_weight = (plan_acc2[f] + m * (m - 1) / 2) / 2;
+            end
+            if (edge_ones > 0 && edge_weight - (m - 1 - n) >= (edge_ones - 1) * (edge_ones - 2) / 2) begin
+                edge_ones--;
+                edge_weight -= m - 1 - n;
+                y = 1;
+            end else begin
+                y = -1;
+            end
+        end else if (n == 0 || n == m - 2)
             y = polarity;
         else if (n == 1 || n == m - 1)
             y = -polarity;
@@ -173,6 +205,7 @@ module tb_frame;
     int tm_seen[4];
     int overranges = 0;
     int saturations = 0;
+    int edge_misses = 0;
     int cycles_checked = 0;
 
     task automatic fail(input string what, input logic [31:0] got, input logic [31:0] want);
@@ -212,6 +245,9 @@ module tb_frame;
             wrong2 += longint'(m_run - 1 - k) * (k == 0 ? last_bit : bits[k - 1]);
         end
         reference_word(sum1, sum2, osr_run, word_next, ovr_next);
+        if (frame < FRAMES && plan_kind[frame] == EDGE
+            && (sum1 != $rtoi(plan_level[frame]) || sum2 != plan_acc2[frame]))
+            edge_misses++;
         reference_word(wrong1, wrong2, osr_run, wrong_word, wrong_flag);
         dtm_next = tm_run;
         dosr_next = osr_run;
@@ -372,7 +408,8 @@ module tb_frame;
         $display("modes = %0d %0d %0d %0d", tm_seen[0], tm_seen[1], tm_seen[2], tm_seen[3]);
         $display("overranges = %0d", overranges);
         $display("saturations = %0d", saturations);
-        if (words != FRAMES || directed_512 < 4 || directed_128 < 4
+        $display("edge_misses = %0d", edge_misses);
+        if (words != FRAMES || edge_misses != 0 || directed_512 < 4 || directed_128 < 4
             || tm_seen[0] == 0 || tm_seen[1] == 0 || tm_seen[2] == 0 || tm_seen[3] == 0) begin
             failures++;
             $display("FAIL coverage short of the plan");
