@@ -309,6 +309,29 @@ One-shots 11 % short
 Icarus and the gate netlist
    Icarus cannot read the cells' specify blocks, so the gate-level run of the directed test uses -gno-specify.
 
+Saturation edges never reached
+   tb_frame and the model's tests passed with the upper saturation test at rounded > 32768 or the lower one at
+   rounded < -32769, so a frame that rounds to exactly 32768 would have read -32768 with OVR low. No frame rounded
+   to within one code of either edge. Both now hold frames that round to 32767, 32768, -32768 and -32769 at each
+   OSR, built from their accumulators by decimator.frame_for, and both slips are planted bugs that fail them.
+
+Pin map of the cosimulated wrapper
+   test_cosim.py ran at OSR 128 and TM 0 and read only D0 to D15 and DRDY, so it passed with CALLOW and FALLOW
+   swapped, DTM and DOSR reordered or OSR and TM read in the wrong order. The pin check now compares all 27 outputs
+   of the library with bitsill_ctrl in Icarus over frames at OSR 512 and TM 3, 2 and 1, and the three slips are
+   planted bugs that fail it.
+
+Crashed bench counted as a caught bug
+   test_rtl.py took a missing failure count as a catch. A planted bug now counts as caught only when tb_frame ran to
+   its end and printed failures above zero.
+
+rtl_bench without a reset
+   The first Verilator run of tb_model counted 92,551 failures from edge 1 on, with CALLOW and FALLOW low. Verilator
+   takes a variable's initial value as no edge, so rst_n declared low never triggered the asynchronous reset. The
+   bench now drives rst_n high, then low, then releases it. A comment in the bench that began with the word
+   verilator was read as a pragma (BADVLTPRAGMA) and was reworded, and --timescale sets the unit of bitsill_ctrl,
+   which declares none (TIMESCALEMOD).
+
 fine buffer layout
 ------------------
 

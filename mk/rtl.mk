@@ -4,7 +4,7 @@ RTL_COSIM   := rtl/bitsill_ctrl_cosim.sv
 RTL_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: rtl-cosim rtl-test rtl-synth rtl-gate-test rtl-power
+.PHONY: rtl-cosim rtl-test rtl-bench rtl-reset rtl-synth rtl-gate-test rtl-power
 
 # verilator shared library for d_cosim
 rtl-cosim: $(RTL_BUILD)/bitsill_ctrl_cosim.so
@@ -27,6 +27,13 @@ rtl-test: $(RTL_BUILD)/tb_frame.vvp
 $(RTL_BUILD)/tb_frame.vvp: $(RTL_SOURCES) tests/rtl/tb_frame.sv
 	mkdir -p $(RTL_BUILD)
 	iverilog -g2012 -Wall -o $@ $^
+
+# verilator bench against the model's words, and the reset test in icarus
+rtl-bench:
+	$(PYTHON) -m benches.rtl_bench
+
+rtl-reset:
+	$(PYTHON) -m benches.rtl_reset
 
 # gate netlist on the typical library
 rtl-synth: $(RTL_BUILD)/bitsill_ctrl.v
