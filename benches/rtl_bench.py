@@ -24,6 +24,16 @@ def enables(tm):
     return int(tm == 1), int(tm != 3), int(tm != 2)
 
 
+def sequence(n, osr):
+    """RSTI, EOF and CHOP in cycle n of a frame: reset in cycle 0, EOF in the last, CHOP is bit 2 of n + 1."""
+    return int(n == 0), int(n == osr - 1), ((n + 1) % osr >> 2) & 1
+
+
+def warmup(edge):
+    """RSTI, EOF and CHOP after warm-up edge 1 .. WARMUP, with EOF in the last warm-up cycle."""
+    return 1, int(edge == WARMUP), 0
+
+
 def plan():
     """Frames as (osr, tm, bits): DC levels, tones within a frame, and the saturation edges."""
     modulator = Modulator()
@@ -50,9 +60,9 @@ def plan():
 
 
 def schedule(frames):
-    """Stimulus lines [osr, tm, bs, short, callow, fallow] for edges 1, 2, .. and the expected words.
+    """Stimulus lines [osr, tm, bs, short, callow, fallow, rsti, eof, chop] for edges 1, 2, .. and the words.
 
-    Line e holds the inputs set at the falling edge ahead of edge e and the enables expected after it. Frame f
+    Line e holds the inputs set at the falling edge ahead of edge e and the outputs expected after it. Frame f
     starts at edge E, samples OSR and TM there, registers y[n] at edge E+n+1 and delivers its word with DRDY at
     edge E+M+1. The next frame's OSR and TM are set on DRDY (line E+2). Every third frame first takes the
     opposite settings there and its own only in the EOF cycle (line E+M), which the controller must ignore.
@@ -60,7 +70,7 @@ def schedule(frames):
     if not frames:
         raise ValueError("no frames to schedule")
     settings = [(int(osr == 512), tm) for osr, tm, _ in frames]
-    lines = [[*settings[0], 0, *enables(0)] for _ in range(WARMUP)]
+    lines = [[*settings[0], 0, *enables(0), *warmup(edge)] for edge in range(1, WARMUP + 1)]
     words = []
     last_bit = 0
     for index, (osr, tm, bits) in enumerate(frames):
@@ -71,15 +81,16 @@ def schedule(frames):
         decoy = (1 - target[0], 3 - target[1]) if index % 3 == 1 else target
         for n in range(osr):
             inputs = settings[index] if n < 2 else decoy
-            lines.append([*inputs, bits[n - 1] if n else last_bit, *enables(tm)])
+            lines.append([*inputs, bits[n - 1] if n else last_bit, *enables(tm), *sequence(n, osr)])
         code, overrange = decimator.word(bits, osr)
         words.append((start + osr + 1, code & 0xFFFF, int(overrange), tm, int(osr == 512)))
         last_bit = bits[-1]
 
     # the last frame's last bit, then two edges for its word
     tail = settings[-1]
-    lines.append([*tail, last_bit, *enables(tail[1])])
-    lines += [[*tail, 0, *enables(tail[1])] for _ in range(2)]
+    tail_osr = 512 if tail[0] else 128
+    for n in range(3):
+        lines.append([*tail, 0 if n else last_bit, *enables(tail[1]), *sequence(n, tail_osr)])
     return lines, words
 
 

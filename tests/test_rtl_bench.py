@@ -26,13 +26,19 @@ def test_schedule_places_bits_settings_and_words():
     assert [line[:2] for line in lines[:34]] == [[0, 2]] * 34
     assert lines[34][:2] == [1, 1]
     assert [line[2] for line in lines[33:161]] == frames[0][2]
-    assert lines[31][3:] == [0, 1, 1]
-    assert lines[32][3:] == [0, 1, 0]
+    assert lines[31][3:6] == [0, 1, 1]
+    assert lines[32][3:6] == [0, 1, 0]
+
+    # rsti through the warm-up and in cycle 0, eof in the last cycle of each, chop from cycle 3 of the frame
+    assert lines[30][6:] == [1, 0, 0] and lines[31][6:] == [1, 1, 0]
+    assert [line[6:] for line in lines[32:37]] == [[1, 0, 0], [0, 0, 0], [0, 0, 0], [0, 0, 1], [0, 0, 1]]
+    assert lines[36 + 4][6:] == [0, 0, 0]
+    assert lines[159][6:] == [0, 1, 0] and lines[160][6:] == [1, 0, 0]
 
     # frame 1 takes the opposite settings on drdy, and its own again only in the eof cycle
     assert lines[161][:2] == [1, 1] and lines[162][:2] == [0, 2] and lines[671][:2] == [0, 2]
     assert lines[672][:2] == [1, 1]
-    assert lines[159][3:] == [0, 1, 0] and lines[160][3:] == [1, 1, 1]
+    assert lines[159][3:6] == [0, 1, 0] and lines[160][3:6] == [1, 1, 1]
     assert [line[2] for line in lines[161:673]] == frames[1][2]
 
     code, overrange = decimator.word(frames[0][2], 128)

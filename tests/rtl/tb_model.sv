@@ -19,23 +19,28 @@ module tb_model;
 
     // stimulus and expected words from benches/rtl_bench.py
     int line_osr[$], line_tm[$], line_bs[$], line_short[$], line_callow[$], line_fallow[$];
+    int line_rsti[$], line_eof[$], line_chop[$];
     int word_edge[$], word_value[$], word_ovr[$], word_tm[$], word_osr[$];
 
     task automatic load(input string stimulus_path, input string words_path);
         int file, count, fields;
-        int values[6];
+        int values[9];
         file = $fopen(stimulus_path, "r");
         if (file == 0) $fatal(1, "cannot open %s", stimulus_path);
         fields = $fscanf(file, "%d", count);
         for (int line = 0; line < count; line++) begin
-            fields = $fscanf(file, "%d %d %d %d %d %d", values[0], values[1], values[2], values[3], values[4], values[5]);
-            if (fields != 6) $fatal(1, "stimulus line %0d is garbled", line + 1);
+            fields = $fscanf(file, "%d %d %d %d %d %d %d %d %d", values[0], values[1], values[2], values[3], values[4],
+                             values[5], values[6], values[7], values[8]);
+            if (fields != 9) $fatal(1, "stimulus line %0d is garbled", line + 1);
             line_osr.push_back(values[0]);
             line_tm.push_back(values[1]);
             line_bs.push_back(values[2]);
             line_short.push_back(values[3]);
             line_callow.push_back(values[4]);
             line_fallow.push_back(values[5]);
+            line_rsti.push_back(values[6]);
+            line_eof.push_back(values[7]);
+            line_chop.push_back(values[8]);
         end
         $fclose(file);
 
@@ -76,6 +81,9 @@ module tb_model;
         if (short !== 1'(line_short[e - 1])) fail(e, "short", int'(short), line_short[e - 1]);
         if (callow !== 1'(line_callow[e - 1])) fail(e, "callow", int'(callow), line_callow[e - 1]);
         if (fallow !== 1'(line_fallow[e - 1])) fail(e, "fallow", int'(fallow), line_fallow[e - 1]);
+        if (rsti !== 1'(line_rsti[e - 1])) fail(e, "rsti", int'(rsti), line_rsti[e - 1]);
+        if (eof !== 1'(line_eof[e - 1])) fail(e, "eof", int'(eof), line_eof[e - 1]);
+        if (chop !== 1'(line_chop[e - 1])) fail(e, "chop", int'(chop), line_chop[e - 1]);
 
         if (words < word_edge.size() && e == word_edge[words]) begin
             if (drdy !== 1'b1) fail(e, "drdy", int'(drdy), 1);
