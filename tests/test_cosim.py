@@ -52,7 +52,7 @@ def test_cosimulated_controller_gives_the_model_word(tmp_path):
 PINS_IN = ["clk", "rst_n", "osr", "tm1", "tm0", "bs"]
 PINS_OUT = ["rsti", "chop", "short", "callow", "fallow", "eof", "drdy", "ovr", "dtm1", "dtm0", "dosr"] + whole.BITS[::-1]
 RELEASE_NS = 14000
-EDGES = 2 + 676
+EDGES = 2 + 700
 RAMP_NS = 10
 
 
