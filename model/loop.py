@@ -111,7 +111,7 @@ class Offsets:
 
 @dataclass(frozen=True)
 class Settling:
-    """Share of the step that a leg's SAMP still lacks at the end of PH1, signed, per volt of step."""
+    """Error left on a leg's SAMP at the end of PH1, signed, per volt of the step that PH1 began with."""
     rise: float = 0.0
     fall: float = 0.0
 
