@@ -2,7 +2,9 @@
 
 import re
 
+from benches import fine_noise as fine_noise_post
 from benches import measure, whole
+from model import noise
 
 ELEMENT = re.compile(r"^\s*([a-z]\S*)", re.IGNORECASE)
 
@@ -108,8 +110,10 @@ def coarse_legs(name="coarse_legs"):
     return values["coarse_p_v"], values["coarse_n_v"]
 
 
-# a second OTA in the deck, held open on its own common mode, so that int1's and int2's OTAs are two
-# instances of one sample: the measured one draws the first or the second mismatch by its place in the deck
+# int1's and int2's OTAs are two instances of one deck, each measured in turn while the other is held open on
+# its own common mode. The kit draws every mismatch of a deck from one seeded sequence, so each arrangement of the
+# text gives its OTA another draw: at tt sample 13 int1 read -1.804 mV, int2 +1.365 mV, and ota_offset's own deck
+# at that seed 0.220 mV
 PARKED_OTA = """xpark VDDA 0 ib6 PARKIN PARKIN PARKP PARKN PARKCM PH1 PH1B PH2 PH2B ota_fd
 vparkcm PARKCM 0 {vdd / 2}
 vparkin PARKIN 0 {vdd / 2 - 0.5}
@@ -161,3 +165,88 @@ def ota_gain():
     circuit, control = split_control(bench_text("ota_gain.sp"))
     values = run("ota_gain", "ota gain for the model", circuit.replace(".end\n", "\n"), control, ["gain_db"])
     return values["gain_db"]
+
+
+UNIT = re.compile(r"^x(c[1-5])p1\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def unit_shapes():
+    """Width and length of one unit of each array, from the integrator netlist."""
+    shapes = {array.lower(): (width, length)
+              for array, width, length in UNIT.findall((whole.ROOT / "analog/integrator.spice").read_text())}
+    missing = [array for array in ("c1", "c2", "c3", "c4", "c5") if array not in shapes]
+    if missing:
+        raise ValueError(f"no unit of {', '.join(missing)} in the integrator netlist")
+    return shapes
+
+
+def unit_capacitors(name="unit_caps", frequency=1e6):
+    """Each array's unit cap_cmim at the corner, in farads, from its AC current at 1 V."""
+    shapes = unit_shapes()
+    lines, control = [], [f"ac lin 1 {frequency:g} {frequency:g}"]
+    for array, (width, length) in shapes.items():
+        lines += [f"v{array} n{array} 0 dc 0 ac 1", f"x{array} n{array} 0 cap_cmim w={width} l={length}"]
+        control += [f"let i{array} = mag(i(v{array}))", f'echo "{array}_a = $&i{array}"']
+    values = run(name, "unit capacitors for the model", "\n".join(lines), "\n".join(control),
+                 [f"{array}_a" for array in shapes])
+    return {array: noise.capacitance(values[f"{array}_a"], frequency) for array in shapes}
+
+
+def fine_noise(band_hz):
+    """The fine buffer's input density at the chopping frequency (the fine_noise bench's figure, V/rtHz),
+    and the rms of its output noise from there to 1 GHz without the source resistor's share, in volts."""
+    circuit, _ = split_control(bench_text("fine_noise.sp"))
+    control = "\n".join([
+        "noise v(OUT) vin lin 1 15.625k 15.625k 1",
+        "setplot noise1",
+        "set filetype=ascii",
+        "write fine_noise.raw",
+        # a noise run leaves its integrated plot current
+        "noise v(OUT) vin dec 10 15.625k 1g",
+        'echo "fine_wide_v = $&onoise_total"',
+    ])
+    values = run("fine_noise", "fine buffer noise for the model", circuit.replace(".end\n", "\n"), control,
+                 ["fine_wide_v"])
+    folder = whole.environment()["SIGNOFF_DIR"]
+    spot = fine_noise_post.read_raw(f"{folder}/fine_noise.raw")
+    devices = fine_noise_post.buffer_devices(whole.environment()["SIGNOFF_NETLIST"])
+    if not devices:
+        raise ValueError("no transistor of buffer_fine in the simulated netlist")
+    faults = fine_noise_post.thermal_faults(spot, devices)
+    if faults:
+        raise RuntimeError("; ".join(faults))
+    share = fine_noise_post.source_share(spot)
+    if not share < 1:
+        raise RuntimeError(f"the source resistor gives {share:.6g} of the output noise")
+    return fine_noise_post.input_noise(spot), values["fine_wide_v"] * (1 - share * share) ** 0.5
+
+
+def ota_noise(low_hz, band_hz):
+    """int1's OTA noise referred to the input through C1 (estimate): the in-band rms from low_hz to band_hz,
+    flicker included, and the rms of its output noise from band_hz to 1 GHz over the in-band gain, in volts."""
+    text = bench_text("ota_gain.sp")
+    sources = {"vdacp DACP 0 dc 1.0 ac 0.5": "vdacp DACP 0 dc 1.0 ac 1", "vdacn DACN 0 dc 0 ac 0.5 180": "vdacn DACN 0 dc 0"}
+    for old, new in sources.items():
+        if old not in text:
+            raise ValueError(f"ota_gain's source {old!r} has changed")
+        text = text.replace(old, new)
+    circuit, _ = split_control(text)
+    control = "\n".join([
+        "op",
+        "let balance = (v(outp) + v(outn)) / 2 - v(xota.vcmc) - v(vocm) + v(xota.vbn)",
+        "let closure = max(abs(@lfbp[i]), max(abs(@lfbn[i]), abs(@lcmfb[i])))",
+        'echo "ota_balance_v = $&balance"',
+        'echo "ota_closure_a = $&closure"',
+        f"noise v(OUTP,OUTN) vdacp dec 20 {low_hz:g} {band_hz:g}",
+        'echo "ota_band_in_v = $&inoise_total"',
+        'echo "ota_band_out_v = $&onoise_total"',
+        f"noise v(OUTP,OUTN) vdacp dec 10 {band_hz:g} 1g",
+        'echo "ota_wide_out_v = $&onoise_total"',
+    ])
+    required = ["ota_balance_v", "ota_closure_a", "ota_band_in_v", "ota_band_out_v", "ota_wide_out_v"]
+    values = run("ota_noise", "int1 ota noise for the model", circuit.replace(".end\n", "\n"), control, required)
+    if abs(values["ota_balance_v"]) > 2e-3 or values["ota_closure_a"] > 1e-9:
+        raise RuntimeError(f"ota_noise: no true operating point (cmfb balance {values['ota_balance_v']:.3g} V, "
+                           f"closure {values['ota_closure_a']:.3g} A)")
+    gain = values["ota_band_out_v"] / values["ota_band_in_v"]
+    return values["ota_band_in_v"], values["ota_wide_out_v"] / gain

@@ -34,7 +34,8 @@ def main():
     print(f"code = {code}")
     print(f"offset_mv = {abs(volts) * 1e3:.4f}")
     print(f"signed_offset_mv = {volts * 1e3:.4f}")
-    print(f"input_referred_mv = {offsets.input(1) * 1e3:.4f}")
+    # the chopped parts cancel in this mean, and the frame leaves only 4/(M-1) of them
+    print(f"input_referred_mv = {offsets.input(0) * 1e3:.4f}")
     print(f"fine_p_uv = {fine_p * 1e6:.3f}")
     print(f"fine_n_uv = {fine_n * 1e6:.3f}")
     print(f"fine_p_chopped_uv = {chopped_p * 1e6:.3f}")
