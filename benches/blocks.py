@@ -222,13 +222,18 @@ def fine_noise(band_hz):
 
 
 def ota_noise(low_hz, band_hz):
-    """int1's OTA noise referred to the input through C1 (estimate): the in-band rms from low_hz to band_hz,
-    flicker included, and the rms of its output noise from band_hz to 1 GHz over the in-band gain, in volts."""
+    """int1's OTA noise at its own input, which in PH2 C1 carries to the input unreduced as it does the offset
+    (estimate): the in-band rms from low_hz to band_hz, flicker included, and the rms of the output noise from
+    band_hz to 1 GHz over the in-band noise gain, in volts. Both are referred to a source in series with the
+    OTA's input, because referring them through C1/C2 would count the noise gain of about 1.1 as a signal gain of
+    0.11."""
     text = bench_text("ota_gain.sp")
-    sources = {"vdacp DACP 0 dc 1.0 ac 0.5": "vdacp DACP 0 dc 1.0 ac 1", "vdacn DACN 0 dc 0 ac 0.5 180": "vdacn DACN 0 dc 0"}
+    instance = "xota VDDA 0 IB INP INN OUTP OUTN VOCM PH1 PH1B PH2 PH2B ota_fd"
+    sources = {"vdacp DACP 0 dc 1.0 ac 0.5": "vdacp DACP 0 dc 1.0", "vdacn DACN 0 dc 0 ac 0.5 180": "vdacn DACN 0 dc 0",
+               instance: instance.replace(" INP ", " INPS ") + "\nvnoise INPS INP dc 0 ac 1"}
     for old, new in sources.items():
         if old not in text:
-            raise ValueError(f"ota_gain's source {old!r} has changed")
+            raise ValueError(f"ota_gain's line {old!r} has changed")
         text = text.replace(old, new)
     circuit, _ = split_control(text)
     control = "\n".join([
@@ -237,10 +242,10 @@ def ota_noise(low_hz, band_hz):
         "let closure = max(abs(@lfbp[i]), max(abs(@lfbn[i]), abs(@lcmfb[i])))",
         'echo "ota_balance_v = $&balance"',
         'echo "ota_closure_a = $&closure"',
-        f"noise v(OUTP,OUTN) vdacp dec 20 {low_hz:g} {band_hz:g}",
+        f"noise v(OUTP,OUTN) vnoise dec 20 {low_hz:g} {band_hz:g}",
         'echo "ota_band_in_v = $&inoise_total"',
         'echo "ota_band_out_v = $&onoise_total"',
-        f"noise v(OUTP,OUTN) vdacp dec 10 {band_hz:g} 1g",
+        f"noise v(OUTP,OUTN) vnoise dec 10 {band_hz:g} 1g",
         'echo "ota_wide_out_v = $&onoise_total"',
     ])
     required = ["ota_balance_v", "ota_closure_a", "ota_band_in_v", "ota_band_out_v", "ota_wide_out_v"]
