@@ -112,8 +112,8 @@ def coarse_legs(name="coarse_legs"):
 
 # int1's and int2's OTAs are two instances of one deck, each measured in turn while the other is held open on
 # its own common mode. The kit draws every mismatch of a deck from one seeded sequence, so each arrangement of the
-# text gives its OTA another draw: at tt sample 13 int1 read -1.804 mV, int2 +1.365 mV, and ota_offset's own deck
-# at that seed 0.220 mV
+# text gives its OTA another draw: at tt sample 13 of commit bb4474f int1 read -1.804 mV, int2 +1.365 mV, and
+# ota_offset's own deck at that seed 0.220 mV
 PARKED_OTA = """xpark VDDA 0 ib6 PARKIN PARKIN PARKP PARKN PARKCM PH1 PH1B PH2 PH2B ota_fd
 vparkcm PARKCM 0 {vdd / 2}
 vparkin PARKIN 0 {vdd / 2 - 0.5}

@@ -431,3 +431,25 @@ Buffer benches reach their operating point by the transient fallback
    did not change this in fine_loop at slow (signoff sim outside CI). In hand runs of that deck, guesses for 12 of
    the fine buffer's 22 internal nodes did not help either, while guesses for all 22, rounded to 0.1 V from the
    fallback's solution, let the operating point converge at once. The benches do not carry such guesses yet.
+
+model benches
+-------------
+
+int1's OTA noise counted ten times over
+   The first model_sndr run at tt (commit a0351b2) read 70.9 dB with 148.7 uV of noise in the words, 135 uV of it
+   from int1's OTA. Its .noise was referred to the DAC input through the capacitive gain C1/C2 of 0.11, while the
+   OTA's noise reaches the output through the noise gain of about 1.1, so the referral multiplied it by
+   (C1 + C2)/C1, about 9.9. In PH2 the summing node carries the OTA's noise onto C1 exactly as it carries the
+   offset, unreduced, so the noise is now referred to a 0 V source in series with the OTA's input.
+
+Mismatch draws follow the deck's text
+   int1's and int2's OTAs were meant to take the two draws of two instances in one deck, the measured one first or
+   second. In model_offset at tt sample 13 (commit bb4474f) the int1 arrangement read -1.804 mV, but ota_offset's
+   own deck, which lacks only the second OTA after the measured one, read 0.220 mV at that seed (ngspice by hand on
+   the same header), so a draw does not follow the instance's place. The two arrangements still give int1 and int2
+   separate draws (-1.804 and +1.365 mV), and the bench says so.
+
+Integrated noise plots named by count
+   The first model_sndr run stopped with "no such plot named noise4". A one-point noise sweep leaves no integrated
+   plot, so the second run's totals landed in noise3. The decks now read the totals from the current plot, which a
+   noise run leaves at its integrated one.
