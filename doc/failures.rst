@@ -489,3 +489,25 @@ In-band noise of the ideal loop below the specification's NTF
    e = y - k v2 with k = 4.3103 carries 0.42 of power in all, but its density within the band is 6.65 dB below
    that of white noise of power 1/3, which the linear model assumes. The one-bit quantizer's error is far from white
    within the band, so the row's prediction does not hold for this loop.
+
+model benches
+-------------
+
+int1's OTA noise counted ten times over
+   The first model_sndr run at tt (commit a0351b2) read 70.9 dB with 148.7 uV of noise in the words, 135 uV of it
+   from int1's OTA. Its .noise was referred to the DAC input through the capacitive gain C1/C2 of 0.11, while the
+   OTA's noise reaches the output through the noise gain of about 1.1, so the referral multiplied it by
+   (C1 + C2)/C1, about 9.9. In PH2 the summing node carries the OTA's noise onto C1 exactly as it carries the
+   offset, unreduced, so the noise is now referred to a 0 V source in series with the OTA's input.
+
+Mismatch draws follow the deck's text
+   int1's and int2's OTAs were meant to take the two draws of two instances in one deck, the measured one first or
+   second. In model_offset at tt sample 13 (commit bb4474f) the int1 arrangement read -1.804 mV, but ota_offset's
+   own deck, which lacks only the second OTA after the measured one, read 0.220 mV at that seed (ngspice by hand on
+   the same header), so a draw does not follow the instance's place. The two arrangements still give int1 and int2
+   separate draws (-1.804 and +1.365 mV), and the bench says so.
+
+Integrated noise plots named by count
+   The first model_sndr run stopped with "no such plot named noise4". A one-point noise sweep leaves no integrated
+   plot, so the second run's totals landed in noise3. The decks now read the totals from the current plot, which a
+   noise run leaves at its integrated one.
