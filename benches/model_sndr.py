@@ -2,6 +2,7 @@
 
 import math
 import os
+import pathlib
 
 from benches import blocks, whole
 from model import noise, spectrum
@@ -57,6 +58,9 @@ def main():
             raise RuntimeError(f"frame {frame} is flagged overrange (code {code})")
         words.append(volts)
     result = spectrum.tone_and_noise(words, RATE_HZ, TONE_HZ, BAND_HZ)
+
+    # the words, for the datasheet's spectrum (doc/plots.py)
+    (pathlib.Path(os.environ["SIGNOFF_DIR"]) / "words.txt").write_text("".join(f"{volts:.9f}\n" for volts in words))
 
     print(f"sndr_db = {result.sndr_db:.3f}")
     print(f"tone_rms_mv = {math.sqrt(result.tone_power) * 1e3:.4f}")

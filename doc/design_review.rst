@@ -3,7 +3,7 @@ Design review
 
 The architecture was reviewed before any circuit was designed, by reading and hand calculation against the
 specification and its locked limits. A second review of the plan added the cases S1 and S2, a review of the first cut
-added C1 to C6, and a review of the second landing added W1 to W4 and C7 to C11. W5 was found by the phase bench at
+added C1 to C6 and C12 to C17, and a review of the second landing added W1 to W4 and C7 to C11. W5 was found by the phase bench at
 the crossings. The table keeps each failing case with its severity, the fix taken and the run or test that covers it.
 Where the covering part is not built yet, the case stands on the pending list (signoff/pending).
 
@@ -81,8 +81,8 @@ Where the covering part is not built yet, the case stands on the pending list (s
      - Moderate
      - The linear range is to be stated in the datasheet, and the controller sets OVR when abs(acc1) exceeds 0.95 M or
        the word saturates.
-     - tests/test_decimator.py (OVR threshold); the datasheet and the model cases at 0.97, 0.99 and 1.0 V are not
-       written yet (pending)
+     - tests/test_decimator.py (OVR threshold); rtl_bench (frames at 0.97, 0.99 and 1.0 of full scale from the loop
+       model); doc/datasheet.rst (linear range)
    * - R11
      - d_cosim draws no current, so a transient supply figure misses the controller.
      - Moderate
@@ -229,3 +229,45 @@ Where the covering part is not built yet, the case stands on the pending list (s
      - The network is the subcircuit int1_net in analog/integrator.spice, taken by the integrator and the benches.
      - ota_gain and ota_offset gave the same figures before and after the move; tests/test_loop.py reads 9, 80, 45,
        18 and 100 units
+   * - C12
+     - The capacitor reader needed w= ahead of l= on one line, took no m= and no continuation line, and classed a
+       unit by its instance name. On edited copies it read c1 = 8 for 9 drawn, 9 for 10 with m=2, and 9:80 for a
+       circuit of 8:81, where a ratio error of 0.6 % already fails the stf row.
+     - Serious
+     - Every cap_cmim is read with its parameters in any order, continuation lines and m=, classed by the two nets
+       it joins, and refused when it fits no array or a stage mixes shapes.
+     - tests/test_netlist.py (each misread case and the refusals); model_ntf reads 9, 80, 45, 18 and 100
+   * - C13
+     - No test reached the word's saturation edges. A frame at OSR 128 with acc1 = 108 and acc2 = 7744 rounds to
+       exactly 32768, and a slip of the upper test to ``rounded > 32768`` read -32768 with OVR low while tb_frame and
+       pytest passed. The lower edge had the same gap.
+     - Serious
+     - Frames that round to 32767, 32768, -32768 and -32769 at both OSRs are built from their accumulators
+       (decimator.frame_for).
+     - tests/rtl/tb_frame.sv, tests/test_decimator.py, rtl_bench; planted bugs saturation_high and saturation_low
+       in tests/test_rtl.py, and the [[fault]] saturation_edge on rtl_bench
+   * - C14
+     - tests/test_cosim.py ran at osr = tm = 0 and read only d0 to d15 and drdy, so a wrapper with CALLOW and FALLOW
+       swapped, DTM and DOSR reordered, or the OSR and TM inputs reordered passed it.
+     - Moderate
+     - A cosimulated run at OSR 512 with TM 3, then OSR 128 with TM 2 and 1, compares all 27 outputs of the d_cosim
+       library with bitsill_ctrl in Icarus after every edge.
+     - tests/test_cosim.py, with the three wrapper slips as planted bugs that must fail it
+   * - C15
+     - tests/test_rtl.py counted a crashed bench as a caught bug, since a missing failure count read as 1.
+     - Minor
+     - A planted bug counts as caught only when the bench ran to its end and reported failures.
+     - tests/test_rtl.py
+   * - C16
+     - int1's top plates sample VOCM and nothing chops the OTA, so its thermal and flicker noise reach the input
+       almost unreduced over the band, and the model had no noise term for it.
+     - Moderate
+     - model_sndr takes the OTA's input noise from .noise of ota_fd with bias_gen's bias at the corner and adds it
+       at the input, as an estimate.
+     - model_sndr at slow (row sndr) and at tt and fast (row sndr_stretch, missed at fast and listed on
+       signoff/pending)
+   * - C17
+     - The datasheet, to which R10 points for the linear range, was not written.
+     - Minor
+     - doc/datasheet.rst is written, with its plots made by ``make plots``.
+     - doc/datasheet.rst; the README's results table and signoff/pending name the same CI run

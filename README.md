@@ -23,6 +23,9 @@ scale is ±1.0 V differential about a 1.0 V common mode.
  Q ─► level_down ─► BS ─► bitsill_ctrl (VDDD) ─► DOUT[15:0], DRDY, OVR, EOF, DTM, DOSR
 ```
 
+The channel's reference manual, with its pins, timing, modes, output coding, power-up and results over the corners,
+is doc/datasheet.rst.
+
 ## Results
 
 The figures below come from the run of `signoff run signoff/bitsill.toml` that .ci/run made on a clean clone of
@@ -165,13 +168,16 @@ Two commands do all of the set-up on a fresh machine of this kind, from the repo
 | `make mismatch` | runs the block offset benches of buffer_coarse, ota_fd and the comparator at tt with seeds 1 to 30 and writes doc/mismatch.rst, in about 10 minutes on two cores |
 | `make dead-paths` | runs modes128 at tt in coarse only and fine only mode on copies with a dead coarse or a dead fine path, side by side, and writes doc/test_modes.rst (71 minutes on four cores on commit a56cb82) |
 | `make solver-window SOLVER_TRTOL=N` | runs cycles 4 to 13 of the whole channel at tt, slow and fast with trtol 3 and N, six runs side by side, and compares their decisions and integrator outputs, in about 12 minutes on six cores |
+| `make flow` | takes the controller through the kit's stock OpenROAD flow in build/flow and prints its route violations and its slack at the slow and fast library corners with a 5 % derate, in 16 minutes on two cores (commit 3e140ed) |
+| `make rtl-bench`, `make rtl-reset` | the controller's self-checking Verilator bench against the model, and its Icarus reset test, in under a minute |
+| `make plots` | remakes the datasheet's plots in doc/ from the model and from `signoff sim` runs of settle at tt and model_sndr at slow, in about 10 minutes; it needs matplotlib, which CI does not install |
 | `make crossings` | runs the short benches at the four crossings of crossings/crossings.toml and writes doc/crossings.rst, in 50 minutes on two cores beside other runs (commit 1f6822f) |
 
 The project needs the sign-off command `signoff`, which is installed on these machines and judges every locked row.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, signoff/pending, which `make test` prints first. The other tools are ngspice 45 with XSPICE and `ngspice
-vlnggen`, Verilator, Icarus Verilog, Yosys with read_slang, and OpenSTA, with the IHP SG13G2 kit under PDK_ROOT.
-Python needs pytest (requirements.txt).
+vlnggen`, Verilator, Icarus Verilog, Yosys with read_slang, OpenSTA and OpenROAD, with the IHP SG13G2 kit under
+PDK_ROOT and OpenROAD-flow-scripts under FLOW_HOME. Python needs pytest and NumPy (requirements.txt).
 
 ## Files
 
@@ -180,12 +186,13 @@ Python needs pytest (requirements.txt).
 | analog/ | one subcircuit a file: the leaf cells listed to sign-off, and the levels input_leg, integrator, modulator and bitsill |
 | rtl/ | the controller bitsill_ctrl, its cosimulation wrapper, synthesis and power scripts |
 | benches/ | ngspice decks and the command benches of the whole channel |
-| model/ | the Python model of the loop and of the controller's arithmetic |
+| model/ | the Python model of the loop with its error and noise terms, its linearised transfer functions, the capacitor reader, the spectrum and the controller's arithmetic |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, the directed controller test and its planted bugs |
 | crossings/ | the configuration of the crossing corners, which CI does not run |
 | layout/ | the KLayout scripts that draw buffer_fine and switch_tg with the kit's PCells (layout/kit.py), the one that pictures buffer_fine, and the finger merge of its extracted netlist |
-| doc/ | the design review table, the record of design failures, the generated block offsets and crossings, and the layout picture |
+| flow/ | the controller's configuration, constraints and track and routing settings for the stock OpenROAD flow, and its slack script |
+| doc/ | the datasheet and its plots (doc/plots.py), the design review table, the record of design failures, the generated block offsets and crossings, and the layout picture |
 
 ## Controller
 
