@@ -244,8 +244,8 @@ Results
 
 Every figure below is the worst over its runs and names its source: the Python model (with its parameters from
 block runs at the same corner), the schematic, the extracted layout of the fine buffer, or the transistors of the
-whole channel. The figures are those of the CI run of commit 1f6822f for the rows it measured and of the
-``signoff sim`` runs named in the last column for the model, logic and flow rows, which were built after it.
+whole channel. The figures are those of the CI run of commit 2dbf711 (``signoff run signoff/bitsill.toml`` in
+.ci/run on a clean clone, 2026-12-24), and the last column names the bench that made each.
 
 .. list-table::
    :header-rows: 1
@@ -262,7 +262,7 @@ whole channel. The figures are those of the CI run of commit 1f6822f for the row
      - 10.8 uV
      - 11.0 uV
      - 15.4 uV
-     - extracted, fine_offset in CI
+     - extracted, fine_offset
    * - Converter offset, shorted inputs, OSR 512, 30 seeds
      - at most 3 mV
      - 1.74 mV
@@ -274,37 +274,37 @@ whole channel. The figures are those of the CI run of commit 1f6822f for the row
      - 6.0e-4 uV
      - 0.020 uV
      - 9e-6 uV
-     - extracted, settle in CI
+     - extracted, settle
    * - OSR-128 conversion of +0.75 V against its input
      - at most 14.6 mV
      - 0.03 mV
      - 0.03 mV
      - 0.03 mV
-     - transistors, conv128 in CI
+     - transistors, conv128
    * - The same conversion against the model
      - at most 9.7 mV
      - 0.00 mV
      - 0.00 mV
      - 0.00 mV
-     - transistors and model, conv128 in CI
+     - transistors and model, conv128
    * - Test-mode conversions, worst of tm = 1, 2, 3
      - at most 14.6 mV
      - 0.03 mV
      -
      -
-     - transistors, modes128 in CI
+     - transistors, modes128
    * - Integrator OTA DC gain
      - at least 66 dB
      - 89.5 dB
      - 88.9 dB
      - 89.6 dB
-     - schematic, ota_gain in CI
+     - schematic, ota_gain
    * - Total supply current
      - at most 1100 uA at tt
      - 746.5 uA
      - 637.1 uA
      - 921.9 uA
-     - transistors, controller estimated, conv128 in CI
+     - transistors, controller estimated, conv128
    * - SNDR, -1 dBFS tone at 99.9 Hz, 1024 OSR-512 conversions
      - at least 72 dB at slow
      - 84.7 dB
@@ -316,19 +316,19 @@ whole channel. The figures are those of the CI run of commit 1f6822f for the row
      - 19.5
      - 17.7
      - 21.5
-     - extracted, .noise estimate, fine_noise in CI
+     - extracted, .noise estimate, fine_noise
    * - Coarse, fine, OTA and CMFB phase margin
      - at least 45 deg
      - 63.1 deg
      - 64.8 deg
      - 60.4 deg
-     - schematic and extracted, the worst of four loops in CI
+     - schematic and extracted, the worst of four loops
    * - Bias start-up, 1 us and 1 ms ramps
      - at most 20 us
      - 0.039 us
      - 0.042 us
      - 0.031 us
-     - schematic, bias_start in CI
+     - schematic, bias_start
    * - NTF denominator and STF numerator error
      - at most 0.005 and 0.003
      - 0.00086, 0.0018
@@ -366,9 +366,6 @@ whole channel. The figures are those of the CI run of commit 1f6822f for the row
      -
      - stock OpenROAD flow, 5 % derate, flow
 
-The model figures, the logic figures and the flow figures come from ``signoff sim signoff/bitsill.toml BENCH``
-on commit 4a95630 (model_offset at tt with 30 samples, model_sndr at slow), with model_sndr at tt and fast on
-d335614 and flow on 87b1c7b.
 The SNDR of the model counts kT/C of C1, C3 and C4, the fine buffer's noise from .noise at the chopping
 frequency, and int1's OTA noise from .noise of ota_fd with bias_gen's bias, each as an estimate, with the OTA's
 gain and the input leg's settling residue at the corner. Its noise at slow is 27.9 uV rms in the words against a
@@ -409,4 +406,5 @@ the pair's axis. It is clean in the kit's DRC deck, matches its schematic in LVS
 simulates the extracted netlist.
 
 The plots are made by ``make plots`` (doc/plots.py) from the model and from ``signoff sim`` runs of settle at tt
-and model_sndr at slow; the layout picture by ``make layout-plot``.
+and model_sndr at slow, and the layout picture by ``make layout-plot``. The plots here were made by doc/plots.py on
+2026-12-24 with the circuits and model of commit 2dbf711, and the SNDR in the spectrum's title is that run's.

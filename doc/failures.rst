@@ -332,6 +332,12 @@ rtl_bench without a reset
    verilator was read as a pragma (BADVLTPRAGMA) and was reworded, and --timescale sets the unit of bitsill_ctrl,
    which declares none (TIMESCALEMOD).
 
+Thin hold slack after the stock flow
+   The first pass of bitsill_ctrl through the flow, with a hold margin of 0.1 ns, ended with no route violation and
+   a worst hold slack of 0.015 ns at the fast corner with the 5 % derate (osr_last to dout[1]), because the flow
+   repairs hold without the derate. HOLD_SLACK_MARGIN is 0.25 ns, and the same path then reads 0.114 ns (make flow
+   on commit 3e140ed).
+
 fine buffer layout
 ------------------
 

@@ -29,14 +29,14 @@ is doc/datasheet.rst.
 ## Results
 
 The figures below come from the run of `signoff run signoff/bitsill.toml` that .ci/run made on a clean clone of
-commit 1f6822f on 2026-12-24, with an empty HOME. .ci/run exited 0 after 5231 s (87 minutes) on this machine's 8
-cores, of which its first 30 minutes shared the machine with a `make crossings` run on two cores.
-signoff/bitsill.toml ended in SIGNOFF OPEN, with every failure on signoff/pending, and signoff/buffer_fine.toml in
-SIGNOFF PASS. The fine buffer is drawn, so every bench that holds it simulates its extracted netlist with the
-fingers merged (see below). Every block bench takes IB and VOCM from bias_gen, as the channel does, except
-fine_offset_drawn, whose bench may hold drawn blocks only. The other blocks are schematics with the kit's junction
-areas and estimated wire and plate loads. signoff marks every row "met on the schematic" while any block of its
-bench has no layout.
+commit 2dbf711 on 2026-12-24, with an empty HOME. .ci/run exited 0 after 5886 s (98 minutes) on this machine's 8
+cores, with nothing else running. pytest passed its 238 cases. signoff/bitsill.toml ended in SIGNOFF OPEN, with 55
+of its 56 rows met and the one failure (inband_noise) on signoff/pending, and signoff/buffer_fine.toml in SIGNOFF
+PASS. The three planted faults of signoff/bitsill.toml were caught. The fine buffer is drawn, so every bench that
+holds it simulates its extracted netlist with the fingers merged (see below). Every block bench takes IB and VOCM
+from bias_gen, as the channel does, except fine_offset_drawn, whose bench may hold drawn blocks only. The other
+blocks are schematics with the kit's junction areas and estimated wire and plate loads. signoff marks every row
+"met on the schematic" while any block of its bench has no layout.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -54,15 +54,33 @@ bench has no layout.
 | supply_current, analog and logic | at most 1100 uA | 746.5 uA | | | transistors, controller estimated |
 | test_modes, worst of tm = 1, 2, 3 | at most 14.6 mV | 0.03 mV | | | transistors |
 | fine_offset_drawn, worst of 16 seeds, buffer_fine.toml | at most 100 uV | 8.9 uV | | | extracted fine buffer and switch |
+| offset, shorted inputs, OSR 512, worst of 30 seeds | at most 3 mV | 1.74 mV | | | model from block mismatch |
+| sndr, -1 dBFS at 99.9 Hz, 1024 OSR-512 conversions | at least 72 dB at slow | 84.7 dB | 85.5 dB | 74.8 dB (stretch missed) | model, block runs at the corner |
+| ntf and stf, linearised loop (k = 4.310) | at most 0.005 and 0.003 | 0.00086, 0.0018 | | | model on the netlist's counts |
+| levels_512 and levels_128, 60,001 points over ±0.9 V | at least 6622.56 and 411.48 | 12,902 and 956 | | | model |
+| inband_noise, ideal free-running loop against the NTF | -3 to 3 dB | -6.89 dB (missed) | | | model |
+| rtl_bench, failures and words | 0, at least 200 | 0, 217 | | | RTL in Verilator against the model |
+| rtl_reset, unknown and checked bits | 0, at least 20 | 0, 27 | | | RTL in Icarus |
+| route, slack_slow, slack_fast (5 % derate) | 0, at least 0 ns | 0, 1.653 ns, 0.114 ns | | | stock OpenROAD flow |
 
 The conversion of +0.75 V should read 24576. The channel read 24577 at every corner, and so did the model with the
 OTA gain of ota_gain at the same corner. In the test modes the shorted inputs read 0 (tm = 1), and coarse only and
 fine only both read 24577 (tm = 2 and 3). The settling figure lies below the simulator's resolution: the fine
 buffer settles with a time constant near 20 ns over 2.9 us, and the step run and its reference run end within a
 few hundredths of a microvolt. The operating points of fine_loop, fine_noise and fine_offset are reached by
-ngspice's transient fallback since they take bias_gen, which signoff notes (doc/failures.rst). The rows of the
-model (offset, sndr, ntf, stf, levels, inband_noise), of the logic bench, the reset test and the flow have no
-bench yet and stand on the pending list with their planted faults, as does the datasheet.
+ngspice's transient fallback since they take bias_gen, which signoff notes (doc/failures.rst).
+
+The model's rows take their parameters from block runs at the same corner and seed. model_offset simulates both
+legs' fine and coarse buffers, both OTAs and the comparator at each of its 30 seeds and converts the shorted input
+at OSR 512. int1's OTA sets most of it (sigma 0.80 mV), and the worst seed reads 1.74 mV. model_sndr takes the OTA
+gain, the input leg's settling, kT/C of C1, C3 and C4 and the noise of the fine buffer and of int1's OTA from .noise
+(estimates) at its corner. int1's OTA gives 77.9 uV in the band at fast against 8.4 uV at slow, so the stretch row
+of 75 dB is missed at fast. The in-band noise of the ideal loop lies 6.89 dB below the prediction of the
+specification's NTF with 1/3 of error power, because the one-bit quantizer's error is not white within the band.
+The analysis and three recorded checks are in doc/failures.rst, and the row stands on signoff/pending. The planted
+faults c4_short_unit (one unit a side missing from C4), saturation_edge (the word's upper saturation test one code
+high) and cascode_bias_diode were caught by ntf (0.0084), rtl_bench (642 failures) and ota_gain (59.4 to 59.6 dB).
+The routed controller has 5,434 cells, and its hold slack at the fast corner is the tightest figure of the flow.
 
 The supply figure at tt is 745.0 uA from VDDA and 0.005 uA from the level shifters' and drivers' VDDD, averaged
 over the frame, and 1.45 uA for the controller. The controller's share is an estimate from OpenSTA's power of the
@@ -92,10 +110,11 @@ At the crossings ss_bcs and ff_wcs the enable window leaves its bounds, because 
 capacitance over bias_gen's current (doc/crossings.rst, doc/design_review.rst W5). settle still meets its row there.
 Both cases stand on signoff/pending.
 
-Two planted faults run in CI and were caught in that run: tests/cases/faults/cascode_bias_diode.patch (the OTA's
-cascode bias device with its gate on its own drain, caught by ota_gain at 59.4 to 59.6 dB) and
-tests/cases/faults/layout_chopper_phase.patch (an input chopper gate of the drawn buffer on the wrong phase, caught
-by LVS). doc/test_modes.rst holds the dead-path runs (`make dead-paths`, run on commit a56cb82 with the extracted
+Four planted faults run in CI and were caught in that run. In circuits, tests/cases/faults/cascode_bias_diode.patch
+puts the OTA's cascode bias device with its gate on its own drain (ota_gain reads 59.4 to 59.6 dB), and
+c4_short_unit.patch drops one unit a side from C4, which moves the model's NTF (ntf reads 0.0084). In the layout,
+layout_chopper_phase.patch puts an input chopper gate of the drawn buffer on the wrong phase (caught by LVS). In the
+logic, saturation_edge.patch moves the word's upper saturation test one code high (rtl_bench counts 642 failures). doc/test_modes.rst holds the dead-path runs (`make dead-paths`, run on commit a56cb82 with the extracted
 fine buffer and the OTA before its resize), doc/crossings.rst the short benches at the crossings of the
 specification's ranges (`make crossings` on 1f6822f), and doc/mismatch.rst the block offsets for the model
 (`make mismatch` on 160e839, ota_fd at a sigma of 0.653 mV). None of these three runs in CI.
@@ -114,13 +133,15 @@ of the whole run and of an average cycle after 30 us. ngspice's counts for conv1
 | Accepted timepoints | 325,787 | 1,958 |
 | Rejected timepoints | 117,900 | 708 |
 
-At slow and fast a run took 1,463,912 and 1,438,483 iterations, and modes128 1,365,095 to 1,465,697. The six
-whole-channel runs went side by side and took 77.0 to 84.9 minutes each (conv128 83.8, 84.9 and 83.4 minutes at tt,
-slow and fast, modes128 84.5, 78.4 and 77.0 minutes at tm = 1, 2 and 3), about 30 s a cycle. The benches allow 130
-minutes each, about 1.5 times the longest of them. Before the run, CI's time was estimated from the CI run of commit
-07a3338 (whole-channel runs of 83 to 89 minutes) as the longest whole-channel run plus about 5 minutes of build,
-tests and the drawn block's configuration, 90 to 95 minutes. It took 87 minutes, against the aim of 75 minutes, and
-a machine with 2 cores would run the six whole-channel runs three at a time, which does not fit CI's 120 minutes.
+At slow and fast a run took 1,463,912 and 1,438,483 iterations, and modes128 1,365,095 to 1,465,697, the same
+counts as in the CI run of 1f6822f. The six whole-channel runs went side by side and took 85.4 to 90.0 minutes
+each (conv128 89.6, 89.8 and 89.9 minutes at tt, slow and fast, modes128 90.0, 86.3 and 85.4 minutes at tm = 1, 2
+and 3). For their first 30 minutes they shared the machine with the model benches and the OpenROAD flow on two
+threads, at about 35 s a cycle, and later ran at about 30 s a cycle. The benches allow 130 minutes each, about 1.45
+times the longest of them. Before the run, CI's time was estimated as the longest whole-channel run of 1f6822f
+(85 minutes) plus the build, the tests and the drawn block's configuration, with the flow and the model benches
+fitted beside the whole-channel runs, about 90 minutes. It took 98 minutes, against the aim of 30 minutes, and a
+machine with 2 cores would run the six whole-channel runs three at a time, which does not fit CI's 120 minutes.
 
 trtol 5 and 7 after start-up cut a cycle's iterations by 11 % and 19 %, with the same decisions over ten cycles
 (trtol 5 in `make solver-window`, trtol 7 in an earlier window run), but each stopped a full conv128 run at slow
@@ -163,7 +184,7 @@ Two commands do all of the set-up on a fresh machine of this kind, from the repo
 
 | Command | What it does |
 |---|---|
-| `make conversion` | builds the controller and runs one whole-channel OSR-128 conversion of +0.75 V at the typical corner, printing the time reached, the minutes elapsed and ngspice's counts every ten cycles, and at the end its code and its error against the input and the model, or one line of error; 84 minutes in CI beside five other runs |
+| `make conversion` | builds the controller and runs one whole-channel OSR-128 conversion of +0.75 V at the typical corner, printing the time reached, the minutes elapsed and ngspice's counts every ten cycles, and at the end its code and its error against the input and the model, or one line of error; 90 minutes in CI beside five other runs (commit 2dbf711) |
 | `make test` | builds everything, runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make mismatch` | runs the block offset benches of buffer_coarse, ota_fd and the comparator at tt with seeds 1 to 30 and writes doc/mismatch.rst, in about 10 minutes on two cores |
 | `make dead-paths` | runs modes128 at tt in coarse only and fine only mode on copies with a dead coarse or a dead fine path, side by side, and writes doc/test_modes.rst (71 minutes on four cores on commit a56cb82) |
