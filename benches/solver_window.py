@@ -1,7 +1,8 @@
-"""Cycles 4 to 13 of the whole channel at +0.75 V, to judge a solver setting against another.
+"""The first ten cycles of frame 0 of the whole channel at +0.75 V, to judge a solver setting against another.
 
 A setting is kept only where every comparator decision is the same as with the setting it replaces, and both
-integrators end each PH2 within 10 uV of it. signoff passes the setting as the parameter trtol.
+integrators end each PH2 within 10 uV of it. signoff passes the setting as the parameters trtol, maxstep (ns) and
+settled (the time in us at which trtol is raised).
 """
 
 import os
@@ -9,7 +10,9 @@ import os
 from benches import measure, whole
 
 VIN = 0.75
-CYCLES = range(4, 14)
+# the integrators are held in reset through the warm-up, so the window starts with the frame
+FIRST_CYCLE = whole.FRAME_START_US // whole.CYCLE_US
+CYCLES = range(FIRST_CYCLE, FIRST_CYCLE + 10)
 STOP_US = (CYCLES[-1] + 1) * whole.CYCLE_US + 1
 
 # a PH2 ends with the clock's rise, so its end is read just before that edge
@@ -22,11 +25,15 @@ CMFB = {"int1": "xchip.xmod.xint1.xota.vcmc", "int2": "xchip.xmod.xint2.xota.vcm
 
 
 def main():
-    trtol = float(os.environ.get("SIGNOFF_TRTOL") or whole.TRTOL)
+    whole.TRTOL = float(os.environ.get("SIGNOFF_TRTOL") or whole.TRTOL)
+    if os.environ.get("SIGNOFF_MAXSTEP"):
+        whole.MAX_STEP = f"{float(os.environ['SIGNOFF_MAXSTEP']):g}n"
+    if os.environ.get("SIGNOFF_SETTLED"):
+        whole.SETTLED_US = float(os.environ["SIGNOFF_SETTLED"])
     parameters, body = whole.channel(VIN, osr=0, tm=0, stop_us=STOP_US)
     nodes = [node for pair in INTEGRATORS.values() for node in pair]
     nodes += list(CMFB.values())
-    lines = ["save v(bs) " + " ".join(f"v({node})" for node in nodes), whole.transient(STOP_US, trtol=trtol)]
+    lines = ["save v(bs) " + " ".join(f"v({node})" for node in nodes), whole.transient(STOP_US)]
     lines += [f"let {name} = v({plus}) - v({minus})" for name, (plus, minus) in INTEGRATORS.items()]
     for cycle in CYCLES:
         end_us = (cycle + 1) * whole.CYCLE_US - PH2_END_US
@@ -36,12 +43,15 @@ def main():
     last_us = (CYCLES[-1] + 1) * whole.CYCLE_US - PH2_END_US
     lines += [f"meas tran {name}_vcmc find v({node}) at={last_us}u" for name, node in CMFB.items()]
     progress = whole.Progress("window", STOP_US)
-    printed = whole.run("window", whole.deck(f"whole channel, cycles 4 to 13 at trtol {trtol:g}", parameters, body,
+    title = f"whole channel, cycles {CYCLES[0]} to {CYCLES[-1]} at trtol {whole.TRTOL:g} and a {whole.MAX_STEP} maximum step"
+    printed = whole.run("window", whole.deck(title, parameters, body,
                                              "\n".join(lines)), progress)
     names = [f"{name}_{cycle}" for cycle in CYCLES for name in (*INTEGRATORS, "bs")] + [f"{name}_vcmc" for name in CMFB]
     values = measure.figures(printed, names)
     vddd = float(whole.environment()["SIGNOFF_VDDD"])
-    print(f"trtol = {trtol:g}")
+    print(f"trtol = {whole.TRTOL:g}")
+    print(f"max_step_ns = {float(whole.MAX_STEP[:-1]):g}")
+    print(f"settled_us = {whole.SETTLED_US:g}")
     for cycle in CYCLES:
         level = values[f"bs_{cycle}"]
         if 0.2 * vddd <= level <= 0.8 * vddd:
@@ -54,6 +64,7 @@ def main():
     start, end = progress.marks[0][1], progress.marks[-1][1]
     for counter in whole.COUNTERS.values():
         print(f"window_{counter} = {end[counter] - start[counter]}")
+        print(f"run_{counter} = {end[counter]}")
 
 
 if __name__ == "__main__":

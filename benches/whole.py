@@ -66,11 +66,11 @@ def clock(stop_us):
     return pulses.source("vclk", "clk_src", "0", "{vddd}", 0, 0.005, CYCLE_US / 2 - 0.005, CYCLE_US, stop_us)
 
 
-def transient(stop_us, trtol=TRTOL):
+def transient(stop_us):
     """Control lines of a whole-channel transient to stop_us, with trtol raised after start-up and a pause
     every PROGRESS_US that prints the time reached and ngspice's counts so far."""
     marks = [SETTLED_US] + list(range(PROGRESS_US, stop_us, PROGRESS_US)) + [stop_us]
-    lines = [f"stop when time > {SETTLED_US}u", f"tran 100n {stop_us}u 0 {MAX_STEP}", f"set xtrtol={trtol}"]
+    lines = [f"stop when time > {SETTLED_US}u", f"tran 100n {stop_us}u 0 {MAX_STEP}", f"set xtrtol={TRTOL:g}"]
     for index, mark in enumerate(marks):
         if index:
             lines += ["delete all"]

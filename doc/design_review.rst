@@ -182,8 +182,9 @@ Where the covering part is not built yet, the case stands on the pending list (s
        nothing for 105 minutes and then ended with a Python traceback, because its ngspice run had a 6,300 s time-out.
        trtol 7, which cut a cycle by a quarter in a 10-cycle window, stopped full runs at tt and slow.
      - Moderate
-     - A solver setting is kept only with the same decisions and both integrators within 10 uV over cycles 4 to 13 at
-       every corner, and full runs that finish. trtol 5 passed the window but stopped a full run at slow, as trtol 7
+     - A solver setting is kept only with the same decisions and both integrators within 10 uV over the first ten
+       cycles of frame 0 at every corner (cycles 4 to 13 at first, which lie in the warm-up), and full runs that
+       finish. trtol 5 passed the window but stopped a full run at slow, as trtol 7
        did, so the runs keep trtol 3 until the timing cells get clean thresholds. A whole-channel run sets no time
        limit of its own, reports its time and ngspice's counts every ten cycles, and ends with one line of error.
      - make solver-window and full runs outside CI (doc/failures.rst, trtol after start-up); conv128 and modes128 in

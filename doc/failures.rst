@@ -445,6 +445,53 @@ Fewer events in clock_gen and buffer_timing
      Newton iterations a point of the cells kept from 112 us. The plain threshold inverters stay, with their slow
      crossing.
 
+Where a cycle's iterations go
+   A profile of cycles 4 and 5 at tt (a scratch command bench outside the project, run with signoff sim, pausing
+   the transient at fixed times within each cycle and reading rusage at each pause) put 7,043 of a cycle's 9,061
+   iterations in the first 100 ns after the two CLK edges, 1,194 on the two enable thresholds of buffer_timing and
+   852 on the 20 ns steps of the quiet phases. The pauses add breakpoints, so these counts are a few per cent above
+   those of a run without them. The edges cost through the switched-capacitor network's response to each phase
+   edge rather than through the edges themselves: output stages of a quarter of the width in clock_gen (1.5u/3u,
+   edges of about 1 ns) cut the cycle only to 8,639 iterations.
+
+Solver window inside the warm-up
+   solver_window judged each setting over cycles 4 to 13, which lie in the warm-up, where the integrators are held
+   in reset. Every decision there is 0 and both integrators end each PH2 at 0.19684 and 0.17997 V, so the rule of
+   the same decisions tested little of the loop. The window is now the first ten cycles of frame 0, and
+   ``make solver-window SOLVER_AT=...`` compares the decks' own setting with a candidate.
+
+Reworked timing cells and warm-up, not kept yet
+   A trial of the whole of the cost work was built and run, and is not in the channel yet because a full run
+   stopped. It had four parts:
+
+   - clock_gen with PH1D and PH2D rising within a gate delay of PH1 and PH2 and LATCH rising as PH1D falls, three
+     clusters of events an edge instead of four. The profile above went from 9,061 to 8,679 iterations a cycle.
+   - clock_gen's delay stages as minimum inverters starved by a fixed-gate pmos into cmim loads. A run saved at
+     slow had shown k2 pulled to -0.445 V and e2 to -0.14 V by the channel charge of the long devices that
+     switched there, into nmos gate loads.
+   - buffer_timing with one ramp mirrored from IB and two thresholds IB times an rppd ladder below VDDA, each read
+     by a two-stage comparator with an edge of about 10 ns, so that the window goes as rppd times cap_cmim. The
+     phases bench met every row at tt, slow, fast and the four crossings (ENC ending 1.15 to 1.75 us and ENF
+     starting 0.80 to 1.22 us after PH1D), and settle met its row at tt, slow, fast, ss_bcs and ff_wcs.
+   - No .ic on the CMFB nodes, a start-up refresh of four times the capacitance in ota_fd while RST is high, which
+     brought the output common mode within 1 mV 48 us after the supply ramp started at tt, slow, fast and
+     cold_high, and a warm-up of 10 cycles.
+
+   On the trial, solver_window at trtol 3 cost about 8,090 iterations a cycle in frame 0 at tt, slow and fast,
+   against 8,776 in the CI run of 2dbf711. Looser settings stopped ("timestep too small ... cause unrecorded"):
+   trtol 7 at 40.0305 us at tt and 32.0376 us at slow, trtol 5 at 48.0374 us at slow, each about 35 ns after a CLK
+   rise where k2 crosses the fb2 inverter's threshold, and a 200 ns maximum step at trtol 3 at 24.95 us at tt (in
+   the start-up), at 32.75 us at fast and 57.76 us at slow (the two comparator edges of buffer_timing). 96 fF
+   loads on the threshold stages of clock_gen did not move the trtol 7 stop at slow (48.0383 us). A run that saved
+   every node up to such a stop showed the step growing from 45 ps to 3.3 ns over the linear k2 ramp, and the next
+   step, carrying fb2, PH1 and every switch on it, failing to converge and falling to 2.5e-20 s.
+
+   The clean-clone CI run of the trial at trtol 3 and the 20 ns step then stopped conv128 at slow at 577.24 us,
+   1.24 us after a CLK rise, on the fine comparator edge of buffer_timing, while the other five whole-channel runs
+   had passed 720 us. A smooth ramp lets the step grow, and a sharp threshold edge then arrives with a step far
+   longer than the edge, at the decks' own setting too. The channel keeps its earlier cells and warm-up until a
+   threshold stage is found that lets the step shrink ahead of its edge.
+
 fine_offset_drawn without a bias_gen
    In the CI run of commit 11ee415 every seed of fine_offset_drawn stopped with "unknown subckt bias_gen", because
    signoff/buffer_fine.toml shares the fine_offset deck, which now takes bias_gen, and lists only the drawn cells.

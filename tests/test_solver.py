@@ -73,8 +73,11 @@ def test_progress_without_the_last_pause_fails():
         progress.totals()
 
 
-def test_transient_pauses_from_start_up_to_the_stop():
-    lines = whole.transient(200, trtol=5).splitlines()
+def test_transient_pauses_from_start_up_to_the_stop(monkeypatch):
+    monkeypatch.setattr(whole, "TRTOL", 5)
+    monkeypatch.setattr(whole, "MAX_STEP", "20n")
+    monkeypatch.setattr(whole, "SETTLED_US", 30)
+    lines = whole.transient(200).splitlines()
     assert lines[:3] == ["stop when time > 30u", "tran 100n 200u 0 20n", "set xtrtol=5"]
     marks = [line for line in lines if line.startswith("echo")]
     assert marks == [f'echo "progress at {mark} us"' for mark in (30, 80, 160, 200)]

@@ -188,7 +188,7 @@ Two commands do all of the set-up on a fresh machine of this kind, from the repo
 | `make test` | builds everything, runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make mismatch` | runs the block offset benches of buffer_coarse, ota_fd and the comparator at tt with seeds 1 to 30 and writes doc/mismatch.rst, in about 10 minutes on two cores |
 | `make dead-paths` | runs modes128 at tt in coarse only and fine only mode on copies with a dead coarse or a dead fine path, side by side, and writes doc/test_modes.rst (71 minutes on four cores on commit a56cb82) |
-| `make solver-window SOLVER_TRTOL=N` | runs cycles 4 to 13 of the whole channel at tt, slow and fast with trtol 3 and N, six runs side by side, and compares their decisions and integrator outputs, in about 12 minutes on six cores |
+| `make solver-window SOLVER_AT="trtol=5 maxstep=100"` | runs the first ten cycles of frame 0 at tt, slow and fast with the decks' own setting and with the candidate (trtol, maxstep in ns, settled in us), six runs side by side, and compares their decisions and integrator outputs |
 | `make flow` | takes the controller through the kit's stock OpenROAD flow in build/flow and prints its route violations and its slack at the slow and fast library corners with a 5 % derate, in 16 minutes on two cores (commit 3e140ed) |
 | `make rtl-bench`, `make rtl-reset` | the controller's self-checking Verilator bench against the model, and its Icarus reset test, in under a minute |
 | `make plots` | remakes the datasheet's plots in doc/ from the model and from `signoff sim` runs of settle at tt and model_sndr at slow, in about 10 minutes; it needs matplotlib, which CI does not install |
