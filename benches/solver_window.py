@@ -43,9 +43,9 @@ def main():
     last_us = (CYCLES[-1] + 1) * whole.CYCLE_US - PH2_END_US
     lines += [f"meas tran {name}_vcmc find v({node}) at={last_us}u" for name, node in CMFB.items()]
     progress = whole.Progress("window", STOP_US)
-    title = f"whole channel, cycles {CYCLES[0]} to {CYCLES[-1]} at trtol {whole.TRTOL:g} and a {whole.MAX_STEP} maximum step"
-    printed = whole.run("window", whole.deck(title, parameters, body,
-                                             "\n".join(lines)), progress)
+    title = (f"whole channel, cycles {CYCLES[0]} to {CYCLES[-1]} at trtol {whole.TRTOL:g} "
+             f"and a {whole.MAX_STEP} maximum step")
+    printed = whole.run("window", whole.deck(title, parameters, body, "\n".join(lines)), progress)
     names = [f"{name}_{cycle}" for cycle in CYCLES for name in (*INTEGRATORS, "bs")] + [f"{name}_vcmc" for name in CMFB]
     values = measure.figures(printed, names)
     vddd = float(whole.environment()["SIGNOFF_VDDD"])
