@@ -488,7 +488,10 @@ Reworked timing cells and warm-up, not kept yet
 
    The clean-clone CI run of the trial at trtol 3 and the 20 ns step then stopped conv128 at slow at 577.24 us,
    1.24 us after a CLK rise, on the fine comparator edge of buffer_timing, while the other five whole-channel runs
-   had passed 720 us. A smooth ramp lets the step grow, and a sharp threshold edge then arrives with a step far
+   had passed 720 us. The phases bench at slow stopped too, at 8.021 us ("trouble with node xbias.ngate"), once the
+   start-up refresh's RST loads had joined it. The runs that finished read 24577 at tt (1,135,167 iterations for
+   the whole run against 1,457,758, 7,838 a cycle after 30 us) and 24585 at fast for conv128, and 0, 24577 and
+   24577 for modes128 at tm = 1, 2 and 3, and .ci/run ended in 78 minutes. A smooth ramp lets the step grow, and a sharp threshold edge then arrives with a step far
    longer than the edge, at the decks' own setting too. The channel keeps its earlier cells and warm-up until a
    threshold stage is found that lets the step shrink ahead of its edge.
 
