@@ -35,5 +35,3 @@ xctrl vddd_ctl 0 clk rst_n osr_pin tm1_pin tm0_pin bs rsti chop short callow fal
 
 xchip vdda vddd_ana 0 vref inp inn clk chop rsti short callow fallow bs bitsill
 
-* the cmfb control nodes have no dc path, so they start at their settled tt value and the warm-up does the rest
-.ic v(xchip.xmod.xint1.xota.vcmc)=1.0 v(xchip.xmod.xint2.xota.vcmc)=1.0

@@ -1,4 +1,4 @@
-ctrl_cosim: controller in d_cosim driving clock_gen and buffer_timing through level_up, about 45 cycles
+ctrl_cosim: controller in d_cosim driving clock_gen and buffer_timing through level_up, ten cycles into frame 0
 .include $ROOT/benches/controller.spice
 
 * supplies ramp up from zero, because the operating point of the hv logic with its latches often fails to converge
@@ -11,7 +11,7 @@ vvdddsense vddd_sense 0 {vddd}
 * bias as in the channel, spare sinks on VDDA
 xbias VDDA 0 VDDA VDDA VDDA VDDA VDDA VDDA VDDA IB vocm bias_gen
 
-* clock rising at 0 and the comparator stand-in, from benches/pulses.py
+* clock rising at 0, the comparator stand-in and frame 0's start, from benches/pulses.py
 .include $ROOT/benches/pulses/ctrl_cosim.inc
 
 * reset released in the middle of the third high phase
@@ -68,33 +68,36 @@ xlrstb rstb_a 0 cparasitic c=100f
 * wall clock at the start and end, kept in the run folder
 shell date +%s.%N | tee ctrl_cosim.clock
 save clk rst_n rsti rst_a chop ch ph1 ph1d ph2 ph2d latch enc enf drdy eof vdd_sense vddd_sense
-tran 100n 360u
+let stop_time = frame_start + 80u
+let cycle7 = frame_start + 55u
+let cycle3 = frame_start + 20u
+tran 100n $&stop_time
 let half = v(vdd_sense)[0] / 2
 let half_logic = v(vddd_sense)[0] / 2
 set th = "$&half"
 set thl = "$&half_logic"
 
-* cycle 7 of frame 0, from 336 us
-meas tran clk_rise when v(clk)=$thl rise=1 td=335u
-meas tran clk_fall when v(clk)=$thl fall=1 td=335u
-meas tran ph1_rise when v(ph1)=$th rise=1 td=335u
-meas tran ph1_fall when v(ph1)=$th fall=1 td=335u
-meas tran ph1d_rise when v(ph1d)=$th rise=1 td=335u
-meas tran ph1d_fall when v(ph1d)=$th fall=1 td=335u
-meas tran ph2_fall when v(ph2)=$th fall=1 td=335u
-meas tran ph2d_fall when v(ph2d)=$th fall=1 td=335u
-meas tran ph2_rise when v(ph2)=$th rise=1 td=335u
-meas tran latch_rise when v(latch)=$th rise=1 td=335u
-meas tran enc_rise when v(enc)=$th rise=1 td=335u
-meas tran enc_fall when v(enc)=$th fall=1 td=335u
-meas tran enf_rise when v(enf)=$th rise=1 td=335u
-meas tran enf_fall when v(enf)=$th fall=1 td=335u
+* cycle 7 of frame 0
+meas tran clk_rise when v(clk)=$thl rise=1 td=$&cycle7
+meas tran clk_fall when v(clk)=$thl fall=1 td=$&cycle7
+meas tran ph1_rise when v(ph1)=$th rise=1 td=$&cycle7
+meas tran ph1_fall when v(ph1)=$th fall=1 td=$&cycle7
+meas tran ph1d_rise when v(ph1d)=$th rise=1 td=$&cycle7
+meas tran ph1d_fall when v(ph1d)=$th fall=1 td=$&cycle7
+meas tran ph2_fall when v(ph2)=$th fall=1 td=$&cycle7
+meas tran ph2d_fall when v(ph2d)=$th fall=1 td=$&cycle7
+meas tran ph2_rise when v(ph2)=$th rise=1 td=$&cycle7
+meas tran latch_rise when v(latch)=$th rise=1 td=$&cycle7
+meas tran enc_rise when v(enc)=$th rise=1 td=$&cycle7
+meas tran enc_fall when v(enc)=$th fall=1 td=$&cycle7
+meas tran enf_rise when v(enf)=$th rise=1 td=$&cycle7
+meas tran enf_fall when v(enf)=$th fall=1 td=$&cycle7
 
-* chopper: CHOP high in cycles 3 to 6, so CH rises in PH2 of cycle 3 (CLK falls at 308 us) and falls in cycle 7
-meas tran ch_rise when v(ch)=$th rise=1 td=300u
-meas tran ch_fall when v(ch)=$th fall=1 td=300u
+* chopper: CHOP high in cycles 3 to 6, so CH rises in PH2 of cycle 3 and falls in PH2 of cycle 7
+meas tran ch_rise when v(ch)=$th rise=1 td=$&cycle3
+meas tran ch_fall when v(ch)=$th fall=1 td=$&cycle3
 
-* reset: frame 0 starts at the 33rd edge after the release (280 us), RSTI falls at its edge 1 (288 us)
+* reset: frame 0 starts at edge WARMUP + 1 after the release, RSTI falls at its edge 1
 meas tran rst_release when v(rst_n)=$thl rise=1
 meas tran rsti_fall when v(rst_a)=$th fall=1 td=20u
 
@@ -111,10 +114,10 @@ let enc_on_ns = (enc_rise - ph1d_rise) * 1e9
 let enc_off_us = (enc_fall - ph1d_rise) * 1e6
 let enf_on_us = (enf_rise - ph1d_rise) * 1e6
 let enf_off_ns = (enf_fall - ph1d_fall) * 1e9
-let ch_rise_ns = (ch_rise - 308u) * 1e9
-let ch_fall_ns = (ch_fall - 340u) * 1e9
+let ch_rise_ns = (ch_rise - frame_start - 28u) * 1e9
+let ch_fall_ns = (ch_fall - frame_start - 60u) * 1e9
 let rsti_high_us = (rsti_fall - rst_release) * 1e6
-let rsti_fall_ns = (rsti_fall - 288u) * 1e9
+let rsti_fall_ns = (rsti_fall - frame_start - 8u) * 1e9
 echo "ph1_rise_ns = $&ph1_rise_ns"
 echo "ph1_fall_ns = $&ph1_fall_ns"
 echo "ph2_fall_ns = $&ph2_fall_ns"
@@ -133,7 +136,7 @@ echo "ch_fall_ns = $&ch_fall_ns"
 echo "rsti_high_us = $&rsti_high_us"
 echo "rsti_fall_ns = $&rsti_fall_ns"
 
-* wall time of the whole run over its 45 cycles
+* wall time of the whole run
 shell date +%s.%N | tee -a ctrl_cosim.clock
 fopen clock ctrl_cosim.clock
 fread start $clock length

@@ -11,7 +11,7 @@ from benches import whole
 from model import decimator
 from model.loop import Modulator
 
-WARMUP = 32
+WARMUP = whole.WARMUP
 SOURCES = ["rtl/bitsill_ctrl.sv", "tests/rtl/tb_model.sv"]
 
 # accumulators that round to either side of both saturation edges (tests/test_decimator.py)

@@ -8,7 +8,7 @@ import subprocess
 import sys
 import time
 
-from benches import measure, pulses
+from benches import measure, pulses, timing
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
@@ -16,9 +16,7 @@ INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE | re.MUL
 LEVELS = ["analog/input_leg.spice", "analog/integrator.spice", "analog/modulator.spice", "analog/bitsill.spice",
           "benches/controller.spice", "benches/chip.spice"]
 
-# frame 0 starts at the 33rd edge after reset (16 us), its word is valid from 1304 us
-FRAME_START_US = 272
-CYCLE_US = 8
+CYCLE_US, WARMUP, FRAME_START_US = timing.CYCLE_US, timing.WARMUP, timing.FRAME_START_US
 
 
 def inline(path):
@@ -177,23 +175,39 @@ def channel(vin, osr, tm, stop_us):
 
 
 BITS = [f"d{position}" for position in range(16)]
+WORD_PINS = BITS + ["drdy", "dtm1", "dtm0"]
+
+
+def word_measures(prefix, at_us):
+    """Measure lines for the output word, DRDY and the mode tag at at_us, named prefix + pin + _v."""
+    return "\n".join(f"meas tran {prefix}{pin}_v find v({pin}) at={at_us}u" for pin in WORD_PINS)
+
+
+def read_word(values, prefix):
+    """The signed word and its mode tag from what word_measures() read; DRDY must be high."""
+    vddd = float(environment()["SIGNOFF_VDDD"])
+    if values[f"{prefix}drdy_v"] < 0.8 * vddd:
+        raise RuntimeError(f"drdy is low ({values[f'{prefix}drdy_v']:.3f} V) when the word is read")
+    code = measure.word([values[f"{prefix}{bit}_v"] for bit in BITS], vddd)
+    tag = measure.word([values[f"{prefix}dtm0_v"], values[f"{prefix}dtm1_v"]] + [0.0] * 14, vddd)
+    return code, tag
+
+
+def word_time_us(frame_index, osr=128):
+    """When frame frame_index's word is read: 6 us into the cycle after the frame's last, with DRDY high."""
+    return FRAME_START_US + (frame_index + 1) * osr * CYCLE_US + CYCLE_US + 6
 
 
 def frame(name, vin, tm):
     """One OSR-128 frame of the whole channel: its word, the word's mode tag, the supply currents in uA and
     ngspice's counts."""
     frame_end = FRAME_START_US + 128 * CYCLE_US
-    word_us = frame_end + CYCLE_US + 6
     stop_us = frame_end + 2 * CYCLE_US
     parameters, body = channel(vin, osr=0, tm=tm, stop_us=stop_us)
-    probes = " ".join(f"v({bit})" for bit in BITS)
-    measures = "\n".join(f"meas tran {bit}_v find v({bit}) at={word_us}u" for bit in BITS)
-    control = f"""save {probes} v(drdy) v(dtm1) v(dtm0) i(vdda) i(vdddana) i(vdddctl)
+    probes = " ".join(f"v({pin})" for pin in WORD_PINS)
+    control = f"""save {probes} i(vdda) i(vdddana) i(vdddctl)
 {transient(stop_us)}
-meas tran drdy_v find v(drdy) at={word_us}u
-meas tran dtm1_v find v(dtm1) at={word_us}u
-meas tran dtm0_v find v(dtm0) at={word_us}u
-{measures}
+{word_measures("", word_time_us(0))}
 meas tran ivdda avg i(vdda) from={FRAME_START_US}u to={frame_end}u
 meas tran ishift avg i(vdddana) from={FRAME_START_US}u to={frame_end}u
 meas tran idrive avg i(vdddctl) from={FRAME_START_US}u to={frame_end}u
@@ -207,13 +221,8 @@ echo "drivers_ua = $&drivers_ua"
     progress = Progress(name, stop_us)
     printed = run(name, deck(f"whole channel, one OSR-128 frame of {vin} V at tm = {tm}", parameters, body, control),
                   progress)
-    values = measure.figures(printed, [f"{bit}_v" for bit in BITS] + ["drdy_v", "dtm1_v", "dtm0_v", "analog_ua",
-                                                                       "shifters_ua", "drivers_ua"])
-    vddd = float(environment()["SIGNOFF_VDDD"])
-    if values["drdy_v"] < 0.8 * vddd:
-        raise RuntimeError(f"drdy is low ({values['drdy_v']:.3f} V) when the word is read")
-    code = measure.word([values[f"{bit}_v"] for bit in BITS], vddd)
-    tag = measure.word([values["dtm0_v"], values["dtm1_v"]] + [0.0] * 14, vddd)
+    values = measure.figures(printed, [f"{pin}_v" for pin in WORD_PINS] + ["analog_ua", "shifters_ua", "drivers_ua"])
+    code, tag = read_word(values, "")
     currents = {part: values[part] for part in ("analog_ua", "shifters_ua", "drivers_ua")}
     return code, tag, currents, progress.totals()
 

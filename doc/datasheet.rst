@@ -190,12 +190,13 @@ frame whose word is on dout.
 Power-up
 --------
 
-After rst_n is released the controller holds rsti high for a warm-up of 32 cycles (256 us at 125 kHz), in which
+After rst_n is released the controller holds rsti high for a warm-up of 16 cycles (128 us at 125 kHz), in which
 the bias and the common-mode feedback settle, and then starts the first frame. The first word therefore appears
-(32 + M + 1) cycles after the first clock edge that follows the release: 1288 us at OSR 128 and 4360 us at OSR 512. The bias generator starts
-within 0.042 us of its supply at every corner (bias_start). The whole-channel runs start the two common-mode
-feedback nodes from 1.0 V, near their settled value, so the 32-cycle warm-up has not yet been shown from a
-power-up with no initial condition.
+(16 + M + 1) cycles after the first clock edge that follows the release: 1160 us at OSR 128 and 4232 us at OSR 512.
+The bias generator starts within 0.042 us of its supply at every corner (bias_start). The integrators' output
+common modes come up 280 to 540 mV from their settled values and the switched-capacitor common-mode feedback
+removes a third of the error each cycle, so both lie within 0.5 mV when the first frame starts at tt, slow, fast
+and cold_high (doc/failures.rst, warm-up from power-up). WARMUP_RESULT
 
 Modes
 -----

@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed before any circuit was designed, by reading and hand calculation against the
 specification and its locked limits. A second review of the plan added the cases S1 and S2, a review of the first cut
 added C1 to C6 and C12 to C17, and a review of the second landing added W1 to W4 and C7 to C11. W5 was found by the phase bench at
-the crossings. The table keeps each failing case with its severity, the fix taken and the run or test that covers it.
+the crossings, and W6 and W7 come from the work on a whole-channel run's cost. The table keeps each failing case with its severity, the fix taken and the run or test that covers it.
 Where the covering part is not built yet, the case stands on the pending list (signoff/pending).
 
 .. list-table::
@@ -62,8 +62,8 @@ Where the covering part is not built yet, the case stands on the pending list (s
      - The switched-capacitor CMFB starts from an arbitrary voltage and needs about 30 cycles to settle, which spoils the
        only frame of a whole-circuit run.
      - Moderate
-     - The controller holds the integrators in reset for 32 cycles after rst_n is released.
-     - tests/rtl/tb_frame.sv (warm-up length); conv128 and modes128
+     - The controller holds the integrators in reset for a warm-up after rst_n is released, 16 cycles since W6.
+     - tests/rtl/tb_frame.sv (warm-up length); make warmup; conv128 and modes128
    * - R8
      - A capacitor-ratio error of 0.55 % already fails the stf row.
      - Moderate
@@ -197,6 +197,23 @@ Where the covering part is not built yet, the case stands on the pending list (s
      - Not fixed yet. settle still meets its row at both crossings with the window of the cells. A threshold that
        does not follow VDDA, or a ramp current that tracks the capacitor, is the likely fix.
      - phases at ss_bcs and ff_wcs in make crossings (listed on signoff/pending)
+   * - W6
+     - The whole-channel decks started both CMFB nodes from an .ic near their settled value, so the 32-cycle warm-up
+       had not been shown from a real power-up, and it was a fifth of every whole-channel run.
+     - Moderate
+     - The decks power up from their supply ramps with no .ic. The output common modes come up about 0.5 V off and
+       the switched-capacitor CMFB removes a third of the error a cycle, so WARMUP is 16 cycles. Every consumer of
+       the constant (the benches, tb_frame, the Verilator bench, ctrl_cosim.sp) reads it from the RTL.
+     - make warmup (frames 0 and 1 at four corners and two inputs); conv128 and modes128 in CI;
+       tests/test_rtl_bench.py, tests/test_rtl.py
+   * - W7
+     - clock_gen's delay stages and buffer_timing's ramps are slow ramps into plain inverters. Every looser solver
+       setting stops on them, which holds a whole-channel run near 8,800 iterations a cycle, and the crossings put
+       the enable window outside its plan (W5).
+     - Moderate
+     - Not fixed yet. The reworked cells of the earlier trial stopped a full run at slow, and the cause of the
+       stops is still open (doc/failures.rst).
+     - conv128's counts in CI; signoff/pending (whole_channel_iterations)
    * - C7
      - ota_gain gave no figure at the crossing ss_bcs. Its operating point at -0.6 V per side carried 120 uA through
        an ideal closure into a summing node at -0.82 V, a false solution of the bench that transients of int1 do not

@@ -102,6 +102,30 @@ trtol after start-up
    phase edges that follow, and it moves with the time points. The cure belongs in those cells (clean thresholds
    and fewer switching events), and a higher trtol is to be tried again after it.
 
+Warm-up from power-up
+   The whole-channel decks started both CMFB nodes from an .ic of 1.0 V, so no run had shown how long the warm-up
+   must be. The .ic is gone, and every run now starts from its supply ramps. A scan of the first 24 cycles at
+   +0.75 V with the old 32-cycle warm-up (a scratch command bench outside the project, signoff sim on the tree
+   before WARMUP changed) showed where the time goes. The CMFB control nodes come up within 3 mV of their settled
+   value in the first cycle at tt, slow, fast and cold_high. The output common modes of both integrators come up
+   280 to 540 mV off and then lose about a third of the error each cycle, the share Cs/(Cs + Cc) = 110/330 fF that
+   the refresh capacitors pass to the sense capacitors in PH2. The larger of the two errors, against the value at
+   192 us, was:
+
+   ========= ========= ========= ========== ==========
+   Corner    8 us      64 us     128 us     144 us
+   ========= ========= ========= ========== ==========
+   tt        482 mV    26.4 mV   0.91 mV    0.37 mV
+   slow      495 mV    28.1 mV   1.02 mV    0.43 mV
+   fast      542 mV    29.3 mV   1.00 mV    0.41 mV
+   cold_high 278 mV    15.6 mV   0.56 mV    0.23 mV
+   ========= ========= ========= ========== ==========
+
+   WARMUP is now 16 cycles, so frame 0 starts at 144 us, with both common modes within 0.5 mV at every corner.
+   A faster CMFB start (larger refresh capacitors while RSTI is high) would shorten this further. It was tried in
+   the trial of reworked cells below, where its loads stopped the phases bench at slow, so it is not part of this
+   change.
+
 input buffers
 -------------
 
@@ -494,6 +518,20 @@ Reworked timing cells and warm-up, not kept yet
    24577 for modes128 at tm = 1, 2 and 3, and .ci/run ended in 78 minutes. A smooth ramp lets the step grow, and a sharp threshold edge then arrives with a step far
    longer than the edge, at the decks' own setting too. The channel keeps its earlier cells and warm-up until a
    threshold stage is found that lets the step shrink ahead of its edge.
+
+Where a looser setting stops on the cells kept
+   Two scratch copies of the tree with WARMUP at 16 and no .ic ran solver_window at slow with trtol 7 and a 200 ns
+   maximum step (signoff sim). With KLU the run stopped at 81.508 us, and with the Sparse solver at 33.637 us, both
+   "timestep too small ... cause unrecorded" about 1.5 us after a CLK rise, where the coarse ramp of buffer_timing
+   reaches its threshold inverter. So the linear solver is not the cause. ngspice prints "cause unrecorded" when
+   it holds no node or device of a failed Newton iteration, which points to retries rejected on their truncation
+   error until the step reached its floor. A second KLU run with every node saved from 81.3 us took other steps
+   from the start (126,342 iterations to 80 us against 95,600) and passed that crossing, so its record shows the
+   chain without the stop. It reached the chain with steps of 40 to 100 ns. The coarse ramp stood at 1.47 V, tcb
+   fell from 2.3 to 1.34 V in 20 ns and then stalled near 1.34 V for about 2 ns while tc rose through it, which
+   fits a kick back through the second inverter's gate-drain capacitance. ENC then fell in about 80 ps, with
+   steps down to 6 ps. This points to a threshold stage whose next stage cannot kick its input, and to enable
+   edges of a nanosecond or more. It is a diagnosis only, and no cell was changed.
 
 fine_offset_drawn without a bias_gen
    In the CI run of commit 11ee415 every seed of fine_offset_drawn stopped with "unknown subckt bias_gen", because

@@ -3,6 +3,7 @@ RTL_SOURCES := rtl/bitsill_ctrl.sv
 RTL_COSIM   := rtl/bitsill_ctrl_cosim.sv
 RTL_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+RTL_WARMUP  := $(shell sed -n 's/^ *localparam int WARMUP = \([0-9]*\);.*/\1/p' $(RTL_SOURCES))
 
 .PHONY: rtl-cosim rtl-test rtl-bench rtl-reset rtl-synth rtl-gate-test rtl-power
 
@@ -26,7 +27,7 @@ rtl-test: $(RTL_BUILD)/tb_frame.vvp
 
 $(RTL_BUILD)/tb_frame.vvp: $(RTL_SOURCES) tests/rtl/tb_frame.sv
 	mkdir -p $(RTL_BUILD)
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -Ptb_frame.WARMUP=$(RTL_WARMUP) -o $@ $^
 
 # verilator bench against the model's words, and the reset test in icarus
 rtl-bench:
@@ -49,7 +50,7 @@ rtl-gate-test: $(RTL_BUILD)/tb_gate.vvp
 	grep -q '^PASS$$' $(RTL_BUILD)/tb_gate.log
 
 $(RTL_BUILD)/tb_gate.vvp: $(RTL_BUILD)/bitsill_ctrl.v tests/rtl/tb_frame.sv
-	iverilog -g2012 -gno-specify -o $@ $< $(RTL_CELLS)/sg13g2_stdcell.v $(RTL_CELLS)/sg13g2_udp.v \
+	iverilog -g2012 -gno-specify -Ptb_frame.WARMUP=$(RTL_WARMUP) -o $@ $< $(RTL_CELLS)/sg13g2_stdcell.v $(RTL_CELLS)/sg13g2_udp.v \
 		tests/rtl/tb_frame.sv 2> $(RTL_BUILD)/tb_gate_compile.log
 
 $(RTL_BUILD)/frame.vcd: $(RTL_BUILD)/tb_gate.vvp

@@ -52,16 +52,18 @@ def test_cosimulated_controller_gives_the_model_word(tmp_path):
 PINS_IN = ["clk", "rst_n", "osr", "tm1", "tm0", "bs"]
 PINS_OUT = ["rsti", "chop", "short", "callow", "fallow", "eof", "drdy", "ovr", "dtm1", "dtm0", "dosr"] + whole.BITS[::-1]
 RELEASE_NS = 14000
-EDGES = 2 + 700
 RAMP_NS = 10
+
+# counted from the release, frame 0 starts at edge WARMUP + 1 with OSR 512, and frames 1 and 2 follow at OSR 128
+FRAME_STARTS = [whole.WARMUP + 1, whole.WARMUP + 1 + 512, whole.WARMUP + 1 + 512 + 128]
+EDGES = 2 + FRAME_STARTS[2] + 27
 
 
 def pin_events():
     """Input states (ns, clk, rst_n, osr, tm, bs) and the sample times, 2 us after every rising edge.
 
-    Counted from the release, frame 0 starts at edge 33 with OSR 512 and TM 3, frame 1 at edge 545 with OSR 128
-    and TM 2, and frame 2 at edge 673 with TM 1, so both words and every enable show a non-zero setting.
-    Frame 1 holds 125 ones, so its word is flagged.
+    Frame 0 takes OSR 512 and TM 3, frame 1 OSR 128 and TM 2, and frame 2 TM 1, so both words and every enable
+    show a non-zero setting. Frame 1 holds 125 ones, so its word is flagged.
     """
     generator = random.Random(7)
     state = {"clk": 0, "rst_n": 0, "osr": 1, "tm": 3, "bs": 0}
@@ -75,8 +77,8 @@ def pin_events():
     for edge in range(1, EDGES + 1):
         rise = 4000 + 8000 * (edge - 1)
         after = edge - 2
-        osr, tm = (1, 3) if after <= 33 else (0, 2) if after <= 33 + 512 else (0, 1)
-        bit = generator.randint(0, 1) if not 545 < after <= 673 else int(after % 40 != 0)
+        osr, tm = (1, 3) if after <= FRAME_STARTS[0] else (0, 2) if after <= FRAME_STARTS[1] else (0, 1)
+        bit = generator.randint(0, 1) if not FRAME_STARTS[1] < after <= FRAME_STARTS[2] else int(after % 40 != 0)
         change(rise - 3500, osr=osr, tm=tm, bs=bit)
         change(rise, clk=1)
         samples.append(rise + 2000)

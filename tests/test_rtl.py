@@ -18,7 +18,8 @@ def run_bench(source, folder):
     assert shutil.which("iverilog"), "iverilog is not installed"
     assert shutil.which("vvp"), "vvp is not installed"
     image = folder / "tb_frame.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(source), str(BENCH)],
+    warmup = re.search(r"localparam int WARMUP = (\d+);", RTL.read_text()).group(1)
+    subprocess.run(["iverilog", "-g2012", f"-Ptb_frame.WARMUP={warmup}", "-o", str(image), str(source), str(BENCH)],
                    check=True, capture_output=True, text=True)
     return subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
 

@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from benches import rtl_bench
+from benches import rtl_bench, timing
 from model import decimator
 
 ROOT = rtl_bench.whole.ROOT
@@ -20,31 +20,37 @@ def two_frames():
 def test_schedule_places_bits_settings_and_words():
     frames = two_frames()
     lines, words = rtl_bench.schedule(frames)
-    assert len(lines) == 32 + 128 + 512 + 3
+    w = rtl_bench.WARMUP
+    assert len(lines) == w + 128 + 512 + 3
 
-    # frame 0 starts at edge 33, y[n] at edge 34 + n, the next settings from edge 35 on
-    assert [line[:2] for line in lines[:34]] == [[0, 2]] * 34
-    assert lines[34][:2] == [1, 1]
-    assert [line[2] for line in lines[33:161]] == frames[0][2]
-    assert lines[31][3:6] == [0, 1, 1]
-    assert lines[32][3:6] == [0, 1, 0]
+    # frame 0 starts at edge w + 1, y[n] at edge w + 2 + n, the next settings from edge w + 3 on
+    assert [line[:2] for line in lines[:w + 2]] == [[0, 2]] * (w + 2)
+    assert lines[w + 2][:2] == [1, 1]
+    assert [line[2] for line in lines[w + 1:w + 129]] == frames[0][2]
+    assert lines[w - 1][3:6] == [0, 1, 1]
+    assert lines[w][3:6] == [0, 1, 0]
 
     # rsti through the warm-up and in cycle 0, eof in the last cycle of each, chop from cycle 3 of the frame
-    assert lines[30][6:] == [1, 0, 0] and lines[31][6:] == [1, 1, 0]
-    assert [line[6:] for line in lines[32:37]] == [[1, 0, 0], [0, 0, 0], [0, 0, 0], [0, 0, 1], [0, 0, 1]]
-    assert lines[36 + 4][6:] == [0, 0, 0]
-    assert lines[159][6:] == [0, 1, 0] and lines[160][6:] == [1, 0, 0]
+    assert lines[w - 2][6:] == [1, 0, 0] and lines[w - 1][6:] == [1, 1, 0]
+    assert [line[6:] for line in lines[w:w + 5]] == [[1, 0, 0], [0, 0, 0], [0, 0, 0], [0, 0, 1], [0, 0, 1]]
+    assert lines[w + 8][6:] == [0, 0, 0]
+    assert lines[w + 127][6:] == [0, 1, 0] and lines[w + 128][6:] == [1, 0, 0]
 
     # frame 1 takes the opposite settings on drdy, and its own again only in the eof cycle
-    assert lines[161][:2] == [1, 1] and lines[162][:2] == [0, 2] and lines[671][:2] == [0, 2]
-    assert lines[672][:2] == [1, 1]
-    assert lines[159][3:6] == [0, 1, 0] and lines[160][3:6] == [1, 1, 1]
-    assert [line[2] for line in lines[161:673]] == frames[1][2]
+    assert lines[w + 129][:2] == [1, 1] and lines[w + 130][:2] == [0, 2] and lines[w + 639][:2] == [0, 2]
+    assert lines[w + 640][:2] == [1, 1]
+    assert lines[w + 127][3:6] == [0, 1, 0] and lines[w + 128][3:6] == [1, 1, 1]
+    assert [line[2] for line in lines[w + 129:w + 641]] == frames[1][2]
 
     code, overrange = decimator.word(frames[0][2], 128)
-    assert words[0] == (162, code & 0xFFFF, int(overrange), 2, 0)
+    assert words[0] == (w + 130, code & 0xFFFF, int(overrange), 2, 0)
     code, overrange = decimator.word(frames[1][2], 512)
-    assert words[1] == (162 + 512, code & 0xFFFF, int(overrange), 1, 1)
+    assert words[1] == (w + 130 + 512, code & 0xFFFF, int(overrange), 1, 1)
+
+
+def test_warmup_is_the_controllers():
+    assert rtl_bench.WARMUP == timing.warmup_cycles()
+    assert rtl_bench.whole.FRAME_START_US == 16 + 8 * rtl_bench.WARMUP
 
 
 def test_schedule_refuses_bad_frames():

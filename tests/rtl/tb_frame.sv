@@ -1,8 +1,10 @@
 `timescale 1ns / 1ps
 
-module tb_frame;
+module tb_frame #(
+    // the controller's warm-up, passed in from rtl/bitsill_ctrl.sv because the gate netlist has no parameters
+    parameter int WARMUP = 0
+);
 
-    localparam int WARMUP = 32;
     localparam int EDGE_FIRST = 56;
     localparam int FRAMES = 64;
 
@@ -373,6 +375,7 @@ module tb_frame;
     end
 
     initial begin
+        if (WARMUP < 1) $fatal(1, "tb_frame needs the controller's WARMUP, as -Ptb_frame.WARMUP=N");
         make_plan();
         osr = plan_osr[0];
         tm = plan_tm[0];

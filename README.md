@@ -192,6 +192,7 @@ Two commands do all of the set-up on a fresh machine of this kind, from the repo
 | `make flow` | takes the controller through the kit's stock OpenROAD flow in build/flow and prints its route violations and its slack at the slow and fast library corners with a 5 % derate, in 16 minutes on two cores (commit 3e140ed) |
 | `make rtl-bench`, `make rtl-reset` | the controller's self-checking Verilator bench against the model, and its Icarus reset test, in under a minute |
 | `make plots` | remakes the datasheet's plots in doc/ from the model and from `signoff sim` runs of settle at tt and model_sndr at slow, in about 10 minutes; it needs matplotlib, which CI does not install |
+| `make warmup` | runs frames 0 and 1 from power-up with no initial condition at tt, slow, fast and cold_high, each at +0.75 V and -0.9 V, eight runs side by side, and prints each run's two words and its output common modes at the frame start; the warm-up is long enough where every run's two words are the same |
 | `make crossings` | runs the short benches at the four crossings of crossings/crossings.toml and writes doc/crossings.rst, in 50 minutes on two cores beside other runs (commit 1f6822f) |
 
 The project needs the sign-off command `signoff`, which is installed on these machines and judges every locked row.
@@ -224,7 +225,7 @@ PDK_ROOT and OpenROAD-flow-scripts under FLOW_HOME. Python needs pytest and NumP
 | osr | in | 1 selects OSR 512, 0 selects OSR 128, sampled at each frame start |
 | tm[1:0] | in | 00 normal, 01 inputs shorted to VREF, 10 coarse buffer only, 11 fine buffer only, sampled at each frame start |
 | bs | in | comparator bit |
-| rsti | out | integrator reset, high through the 32-cycle warm-up and in the first cycle of every frame |
+| rsti | out | integrator reset, high through the 16-cycle warm-up (WARMUP in rtl/bitsill_ctrl.sv) and in the first cycle of every frame |
 | chop | out | chopper request at CLK/8, aligned to the frame |
 | short, callow, fallow | out | input mux and buffer enables of the running frame's mode |
 | eof | out | high in the last cycle before each frame; the hub must switch electrodes on the clock edge that ends it |
