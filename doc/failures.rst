@@ -524,8 +524,9 @@ Where a looser setting stops on the cells kept
    maximum step (signoff sim). With KLU the run stopped at 81.508 us, and with the Sparse solver at 33.637 us, both
    "timestep too small ... cause unrecorded" about 1.5 us after a CLK rise, where the coarse ramp of buffer_timing
    reaches its threshold inverter. So the linear solver is not the cause. ngspice prints "cause unrecorded" when
-   it holds no node or device of a failed Newton iteration, which points to retries rejected on their truncation
-   error until the step reached its floor. A second KLU run with every node saved from 81.3 us took other steps
+   it holds no node or device of a failed Newton iteration. That fits retries rejected on their truncation error
+   until the step reached its floor, and also Newton failures that no node's convergence test flagged, such as a
+   device model's own voltage limiting. The runs did not tell the two apart. A second KLU run with every node saved from 81.3 us took other steps
    from the start (126,342 iterations to 80 us against 95,600) and passed that crossing, so its record shows the
    chain without the stop. It reached the chain with steps of 40 to 100 ns. The coarse ramp stood at 1.47 V, tcb
    fell from 2.3 to 1.34 V in 20 ns and then stalled near 1.34 V for about 2 ns while tc rose through it, which
