@@ -18,7 +18,8 @@ module bitsill_ctrl (
 );
 
     // the integrators' output common mode comes up about 0.5 V off and the switched-capacitor cmfb takes a
-    // third of the error each cycle, so 16 cycles leave it within 0.5 mV at every corner of the power-up runs
+    // third of the error each cycle, so after 16 cycles it lies within 0.5 mV of its settled value in reset;
+    // frames 0 and 1 then give the same word from power-up at every corner (make warmup)
     localparam int WARMUP = 16;
     localparam logic signed [23:0] GAIN_512 = 24'sd466946;
     localparam logic signed [23:0] GAIN_128 = 24'sd7515253;
