@@ -1,7 +1,8 @@
 """Frames 0 and 1 of the whole channel from its supply ramps with no initial condition, at OSR 128.
 
 The warm-up is long enough where frame 0's word equals frame 1's. The run also reads both integrators' output
-common modes at the end of every warm-up PH2, against their values at the start of frame 1.
+common modes at the end of every warm-up PH2, against their values at the start of frame 1, which still carry the
+end of frame 0's swing.
 """
 
 import os
@@ -45,15 +46,15 @@ def main():
     print(f"vin = {vin:g}")
     print(f"warmup_cycles = {whole.WARMUP}")
     # cycle k ends at 8k us, and frame 0 starts at the end of the last cycle read
-    settled = []
+    late = []
     for name in OUTPUTS:
         errors = [abs(values[f"{name}_{cycle}"] - values[f"{name}_ref"]) * 1e3 for cycle in cycles]
         for cycle, error in zip(cycles, errors):
             print(f"{name}_cm_error_mv_{cycle} = {error:.4f}")
-        late = [cycle for cycle, error in zip(cycles, errors) if error > SETTLED_MV]
-        settled.append(late[-1] * whole.CYCLE_US if late else 0)
+        above = [cycle for cycle, error in zip(cycles, errors) if error > SETTLED_MV]
+        late.append(above[-1] * whole.CYCLE_US if above else 0)
         print(f"{name}_cm_frame_start_mv = {errors[-1]:.4f}")
-    print(f"cm_settled_us = {max(settled)}")
+    print(f"cm_last_above_1mv_us = {max(late)}")
     print(f"word_0 = {words[0][0]}")
     print(f"word_1 = {words[1][0]}")
     print(f"words_differ = {abs(words[0][0] - words[1][0])}")

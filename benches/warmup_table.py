@@ -9,7 +9,7 @@ import sys
 
 from benches import measure
 
-NAMES = ["word_0", "word_1", "words_differ", "int1_cm_frame_start_mv", "int2_cm_frame_start_mv", "cm_settled_us",
+NAMES = ["word_0", "word_1", "words_differ", "int1_cm_frame_start_mv", "int2_cm_frame_start_mv", "cm_last_above_1mv_us",
          "warmup_cycles", "run_iterations"]
 
 
@@ -25,15 +25,15 @@ def row(folder, corner, vin):
     same = values["words_differ"] == 0
     cells = [corner, vin, f"{values['warmup_cycles']:.0f}", f"{values['word_0']:.0f}", f"{values['word_1']:.0f}",
              f"{values['int1_cm_frame_start_mv']:.3f} and {values['int2_cm_frame_start_mv']:.3f}",
-             f"{values['cm_settled_us']:.0f}", f"{values['run_iterations']:.0f}"]
+             f"{values['cm_last_above_1mv_us']:.0f}", f"{values['run_iterations']:.0f}"]
     return "| " + " | ".join(cells) + " |", same
 
 
 def main(arguments):
     split = arguments.index("--")
     folder, corners, inputs = pathlib.Path(arguments[0]), arguments[1:split], arguments[split + 1:]
-    print("| Corner | Input (V) | Warm-up cycles | Frame 0 word | Frame 1 word | Common modes at frame 0 (mV off) "
-          "| Within 1 mV from (us) | Iterations |")
+    print("| Corner | Input (V) | Warm-up cycles | Frame 0 word | Frame 1 word "
+          "| Common modes at frame 0 against frame 1 (mV) | Last warm-up cycle above 1 mV, its end (us) | Iterations |")
     print("|---|---|---|---|---|---|---|---|")
     good = True
     for corner in corners:

@@ -196,7 +196,9 @@ the bias and the common-mode feedback settle, and then starts the first frame. T
 The bias generator starts within 0.042 us of its supply at every corner (bias_start). The integrators' output
 common modes come up 280 to 540 mV from their settled values and the switched-capacitor common-mode feedback
 removes a third of the error each cycle, so both lie within 0.5 mV when the first frame starts at tt, slow, fast
-and cold_high (doc/failures.rst, warm-up from power-up). WARMUP_RESULT
+and cold_high (doc/failures.rst, warm-up from power-up). In power-up runs with no initial condition at +0.75 V and
+-0.9 V (``make warmup``), frame 0 gave the same word as frame 1 at tt, slow and fast and at cold_high with +0.75 V.
+At cold_high with -0.9 V the two words differ by 8 codes (0.24 mV), which is still open.
 
 Modes
 -----

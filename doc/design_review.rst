@@ -204,8 +204,9 @@ Where the covering part is not built yet, the case stands on the pending list (s
      - The decks power up from their supply ramps with no .ic. The output common modes come up about 0.5 V off and
        the switched-capacitor CMFB removes a third of the error a cycle, so WARMUP is 16 cycles. Every consumer of
        the constant (the benches, tb_frame, the Verilator bench, ctrl_cosim.sp) reads it from the RTL.
-     - make warmup (frames 0 and 1 at four corners and two inputs); conv128 and modes128 in CI;
-       tests/test_rtl_bench.py, tests/test_rtl.py
+     - make warmup (frames 0 and 1 at four corners and two inputs, the same word in seven runs, 8 codes apart at
+       cold_high with -0.9 V, listed on signoff/pending); conv128 and modes128 in CI; tests/test_rtl_bench.py,
+       tests/test_rtl.py
    * - W7
      - clock_gen's delay stages and buffer_timing's ramps are slow ramps into plain inverters. Every looser solver
        setting stops on them, which holds a whole-channel run near 8,800 iterations a cycle, and the crossings put

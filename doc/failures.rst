@@ -121,10 +121,34 @@ Warm-up from power-up
    cold_high 278 mV    15.6 mV   0.56 mV    0.23 mV
    ========= ========= ========= ========== ==========
 
-   WARMUP is now 16 cycles, so frame 0 starts at 144 us, with both common modes within 0.5 mV at every corner.
-   A faster CMFB start (larger refresh capacitors while RSTI is high) would shorten this further. It was tried in
-   the trial of reworked cells below, where its loads stopped the phases bench at slow, so it is not part of this
-   change.
+   WARMUP is now 16 cycles, so frame 0 starts at 144 us, with both common modes within 0.5 mV of their value in
+   reset at every corner. A faster CMFB start (larger refresh capacitors while RSTI is high) would shorten this
+   further. It was tried in the trial of reworked cells below, where its loads stopped the phases bench at slow, so
+   it is not part of this change.
+
+   ``make warmup`` on commit 644dbdd then ran frames 0 and 1 from power-up at tt, slow, fast and cold_high, at
+   +0.75 V and -0.9 V, eight runs side by side (about 140 minutes each). Seven runs gave the same word in both
+   frames. cold_high at -0.9 V did not: frame 0 read -29471 and frame 1 read -29463, 8 codes (0.24 mV) apart.
+   The common modes are compared with their values at the start of frame 1, which still carry the end of frame
+   0's swing. At slow and cold_high they differ by 1.2 to 1.9 mV at the frame start, and at slow the two words
+   agree all the same.
+
+   =========== ========= ============ ============ ============================
+   Corner      Input     Frame 0 word Frame 1 word Common modes at frame 0 (mV)
+   =========== ========= ============ ============ ============================
+   tt          +0.75 V   24577        24577        0.28 and 0.30
+   tt          -0.9 V    -29471       -29471       0.01 and 0.15
+   slow        +0.75 V   24577        24577        1.37 and 1.36
+   slow        -0.9 V    -29463       -29463       1.81 and 1.88
+   fast        +0.75 V   24577        24577        0.65 and 0.77
+   fast        -0.9 V    -29471       -29471       0.51 and 0.62
+   cold_high   +0.75 V   24577        24577        1.36 and 1.32
+   cold_high   -0.9 V    -29471       -29463       1.46 and 1.24
+   =========== ========= ============ ============ ============================
+
+   The two words of the miss are the two that the other corners read at -0.9 V, so the input sits near a boundary
+   between them. Frame 1 starts from frame 0's end state and frame 0 from the reset, so a longer warm-up may not
+   change frame 1's word. This miss stays open on signoff/pending. WARMUP_CHECK
 
 input buffers
 -------------

@@ -192,7 +192,7 @@ Two commands do all of the set-up on a fresh machine of this kind, from the repo
 | `make flow` | takes the controller through the kit's stock OpenROAD flow in build/flow and prints its route violations and its slack at the slow and fast library corners with a 5 % derate, in 16 minutes on two cores (commit 3e140ed) |
 | `make rtl-bench`, `make rtl-reset` | the controller's self-checking Verilator bench against the model, and its Icarus reset test, in under a minute |
 | `make plots` | remakes the datasheet's plots in doc/ from the model and from `signoff sim` runs of settle at tt and model_sndr at slow, in about 10 minutes; it needs matplotlib, which CI does not install |
-| `make warmup` | runs frames 0 and 1 from power-up with no initial condition at tt, slow, fast and cold_high, each at +0.75 V and -0.9 V, eight runs side by side, and prints each run's two words and its output common modes at the frame start; the warm-up is long enough where every run's two words are the same |
+| `make warmup` | runs frames 0 and 1 from power-up with no initial condition at tt, slow, fast and cold_high, each at +0.75 V and -0.9 V, eight runs side by side, and prints each run's two words and its output common modes at the frame start; the warm-up is long enough where every run's two words are the same; about 140 minutes on eight cores (commit 644dbdd) |
 | `make crossings` | runs the short benches at the four crossings of crossings/crossings.toml and writes doc/crossings.rst, in 50 minutes on two cores beside other runs (commit 1f6822f) |
 
 The project needs the sign-off command `signoff`, which is installed on these machines and judges every locked row.
