@@ -150,6 +150,27 @@ Warm-up from power-up
    between them. Frame 1 starts from frame 0's end state and frame 0 from the reset, so a longer warm-up may not
    change frame 1's word. This miss stays open on signoff/pending. WARMUP_CHECK
 
+A whole-channel run within 730,000 iterations
+   The aim for a conv128 run at tt is 730,000 Newton iterations, half of the 1,457,758 of the CI run of 2dbf711.
+   Two attempts have missed it:
+
+   1. The trial of reworked timing cells and a 10-cycle warm-up (below, under switching events a cycle) reached
+      1,135,167 in a clean-clone CI run of its own, but stopped conv128 at slow and was not kept.
+   2. The 16-cycle warm-up from power-up (warm-up from power-up, above) cut the run to 148 cycles. conv128 at tt
+      cost 1,316,167 iterations in the CI run of c0931d5, 8,757 a cycle after 30 us against 8,776 before.
+
+   A cycle's cost is unchanged, and 730,000 iterations over 148 cycles would need about 4,600 a cycle. That needs
+   a looser solver setting, which needs threshold stages that the step can follow (where a looser setting stops
+   on the cells kept, above).
+
+The lock's out_of_reach records and signoff 1.6c
+   The lock now gives inband_noise three out_of_reach records, each a sentence. signoff 1.6c reads each entry as the
+   path of a file that holds an attempt's record, so in the CI run of c0931d5 its spec check stopped at inband_noise
+   with OSError 36 (file name too long). It had judged 18 rows, all met, and the rows after inband_noise and the
+   three planted faults were run but not judged. The lock and the command belong to others, so two 'tool:' rows on
+   signoff/pending hold the check's stop and the faults open, and the three attempts stand in this file (in-band
+   noise, under model benches). A lock whose records name files would let signoff judge every row again.
+
 input buffers
 -------------
 

@@ -29,10 +29,15 @@ is doc/datasheet.rst.
 ## Results
 
 The figures below come from the run of `signoff run signoff/bitsill.toml` that .ci/run made on a clean clone of
-commit 2dbf711 on 2026-12-24, with an empty HOME. .ci/run exited 0 after 5886 s (98 minutes) on this machine's 8
-cores, with nothing else running. pytest passed its 238 cases. signoff/bitsill.toml ended in SIGNOFF OPEN, with 55
-of its 56 rows met and the one failure (inband_noise) on signoff/pending, and signoff/buffer_fine.toml in SIGNOFF
-PASS. The three planted faults of signoff/bitsill.toml were caught. The fine buffer is drawn, so every bench that
+commit c0931d5 on 2026-12-25, with HOME unset. .ci/run exited with 2 after 4937 s (82 minutes) on this machine's 8
+cores. Its first 7 minutes shared the machine with two power-up runs of `make warmup`, and a scratch run at nice 10
+used one core throughout. pytest passed its 239 cases, and signoff/buffer_fine.toml ended in SIGNOFF PASS. The lock
+now gives inband_noise three out_of_reach records as sentences, while signoff 1.6c reads each as a file, so its
+spec check stopped at inband_noise with OSError 36 and signoff/bitsill.toml ended in SIGNOFF FAIL. The 18 rows it
+had judged were all met. The rows after inband_noise (rtl_bench, rtl_reset, the flow's rows and the 30 phase rows)
+and the three planted faults ran but were not judged. Two 'tool:' rows on signoff/pending now hold both items open,
+so the same run ends in SIGNOFF OPEN; that ending has not been run here. The figures of the unjudged rows below are
+those of the CI run of commit 2dbf711. The fine buffer is drawn, so every bench that
 holds it simulates its extracted netlist with the fingers merged (see below). Every block bench takes IB and VOCM
 from bias_gen, as the channel does, except fine_offset_drawn, whose bench may hold drawn blocks only. The other
 blocks are schematics with the kit's junction areas and estimated wire and plate loads. signoff marks every row
@@ -122,32 +127,29 @@ specification's ranges (`make crossings` on 1f6822f), and doc/mismatch.rst the b
 ### Simulation cost
 
 The whole channel has about 640 transistors, and ngspice spends most of a run evaluating them. A run of one OSR-128
-frame with its warm-up is 164 cycles (1312 us). The whole-channel decks use KLU, raise trtol to 3 after 30 us and
-keep a 20 ns maximum step. Each run pauses every ten cycles and prints the time reached, the minutes elapsed and
-ngspice's counts so far (`make conversion` shows these lines as it goes), and conv128 and modes128 print the counts
-of the whole run and of an average cycle after 30 us. ngspice's counts for conv128 at tt in the CI run above:
+frame with its 16-cycle warm-up is 148 cycles (1184 us), from the supply ramps with no initial condition. The
+whole-channel decks use KLU, raise trtol to 3 after 30 us and keep a 20 ns maximum step. Each run pauses every ten
+cycles and prints the time reached, the minutes elapsed and ngspice's counts so far (`make conversion` shows these
+lines as it goes), and conv128 and modes128 print the counts of the whole run and of an average cycle after 30 us.
+ngspice's counts for conv128 at tt in the CI run of c0931d5:
 
 | ngspice counter (rusage) | Whole run | A cycle after 30 us |
 |---|---|---|
-| Transient iterations | 1,457,758 | 8,776 |
-| Accepted timepoints | 325,787 | 1,958 |
-| Rejected timepoints | 117,900 | 708 |
+| Transient iterations | 1,316,167 | 8,757 |
+| Accepted timepoints | 294,125 | 1,954 |
+| Rejected timepoints | 106,481 | 706 |
 
-At slow and fast a run took 1,463,912 and 1,438,483 iterations, and modes128 1,365,095 to 1,465,697, the same
-counts as in the CI run of 1f6822f. The six whole-channel runs went side by side and took 85.4 to 90.0 minutes
-each (conv128 89.6, 89.8 and 89.9 minutes at tt, slow and fast, modes128 90.0, 86.3 and 85.4 minutes at tm = 1, 2
-and 3). For their first 30 minutes they shared the machine with the model benches and the OpenROAD flow on two
-threads, at about 35 s a cycle, and later ran at about 30 s a cycle. The benches allow 130 minutes each, about 1.45
-times the longest of them. Before the run, CI's time was estimated as the longest whole-channel run of 1f6822f
-(85 minutes) plus the build, the tests and the drawn block's configuration, with the flow and the model benches
-fitted beside the whole-channel runs, about 90 minutes. It took 98 minutes, against the aim of 30 minutes, and a
-machine with 2 cores would run the six whole-channel runs three at a time, which does not fit CI's 120 minutes.
+At slow and fast a run took 1,321,651 and 1,300,285 iterations, and modes128 1,223,264 to 1,322,925. The six
+whole-channel runs went side by side and took 69.9 to 76.4 minutes each, and .ci/run took 82 minutes, against the aim
+of 30. A machine with 2 cores would run the six whole-channel runs three at a time, which does not fit CI's 120
+minutes. The benches allow 130 minutes each.
 
-trtol 5 and 7 after start-up cut a cycle's iterations by 11 % and 19 %, with the same decisions over ten cycles
-(trtol 5 in `make solver-window`, trtol 7 in an earlier window run), but each stopped a full conv128 run at slow
-where a slow ramp meets a threshold inverter in buffer_timing or clock_gen, so the runs keep trtol 3
-(doc/failures.rst, trtol after start-up). A trial of clock_gen and buffer_timing with fewer switching clusters cut
-only 7 to 8 % of the points a cycle and was not kept.
+The aim for a conv128 run at tt is 730,000 iterations. The trial of reworked timing cells reached 1,135,167 (not
+kept, since a full run stopped at slow), and the 16-cycle warm-up 1,316,167, against 1,457,758 with the 32-cycle
+warm-up and its .ic. Both attempts are in doc/failures.rst, and the aim stands on signoff/pending. trtol 5 and 7
+after start-up cut a cycle's iterations by 11 % and 19 % with the same decisions over ten cycles, but each stopped
+a full run where a slow ramp meets a threshold inverter in buffer_timing or clock_gen, so the runs keep trtol 3
+(doc/failures.rst, trtol after start-up, and where a looser setting stops on the cells kept).
 
 ### Fine buffer layout
 
