@@ -169,7 +169,7 @@ The lock's out_of_reach records and signoff 1.6c
    with OSError 36 (file name too long). It had judged 18 rows, all met, and the rows after inband_noise and the
    three planted faults were run but not judged. The lock and the command belong to others, so two 'tool:' rows on
    signoff/pending hold the check's stop and the faults open, and the three attempts stand in this file (in-band
-   noise, under model benches). A lock whose records name files would let signoff judge every row again.
+   noise, under model). A lock whose records name files would let signoff judge every row again.
 
 input buffers
 -------------

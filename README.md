@@ -186,7 +186,7 @@ Two commands do all of the set-up on a fresh machine of this kind, from the repo
 
 | Command | What it does |
 |---|---|
-| `make conversion` | builds the controller and runs one whole-channel OSR-128 conversion of +0.75 V at the typical corner, printing the time reached, the minutes elapsed and ngspice's counts every ten cycles, and at the end its code and its error against the input and the model, or one line of error; 90 minutes in CI beside five other runs (commit 2dbf711) |
+| `make conversion` | builds the controller and runs one whole-channel OSR-128 conversion of +0.75 V at the typical corner, printing the time reached, the minutes elapsed and ngspice's counts every ten cycles, and at the end its code and its error against the input and the model, or one line of error; 76 minutes in CI beside five other runs (commit c0931d5) |
 | `make test` | builds everything, runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make mismatch` | runs the block offset benches of buffer_coarse, ota_fd and the comparator at tt with seeds 1 to 30 and writes doc/mismatch.rst, in about 10 minutes on two cores |
 | `make dead-paths` | runs modes128 at tt in coarse only and fine only mode on copies with a dead coarse or a dead fine path, side by side, and writes doc/test_modes.rst (71 minutes on four cores on commit a56cb82) |
