@@ -190,15 +190,15 @@ frame whose word is on dout.
 Power-up
 --------
 
-After rst_n is released the controller holds rsti high for a warm-up of 16 cycles (128 us at 125 kHz), in which
+After rst_n is released the controller holds rsti high for a warm-up of 32 cycles (256 us at 125 kHz), in which
 the bias and the common-mode feedback settle, and then starts the first frame. The first word therefore appears
-(16 + M + 1) cycles after the first clock edge that follows the release: 1160 us at OSR 128 and 4232 us at OSR 512.
+(32 + M + 1) cycles after the first clock edge that follows the release: 1288 us at OSR 128 and 4360 us at OSR 512.
 The bias generator starts within 0.042 us of its supply at every corner (bias_start). The integrators' output
 common modes come up 280 to 540 mV from their settled values and the switched-capacitor common-mode feedback
-removes a third of the error each cycle, so both lie within 0.5 mV when the first frame starts at tt, slow, fast
-and cold_high (doc/failures.rst, warm-up from power-up). In power-up runs with no initial condition at +0.75 V and
--0.9 V (``make warmup``), frame 0 gave the same word as frame 1 at tt, slow and fast and at cold_high with +0.75 V.
-At cold_high with -0.9 V the two words differ by 8 codes (0.24 mV), which is still open.
+removes a third of the error each cycle (doc/failures.rst, warm-up from power-up). In power-up runs with no
+initial condition and a 16-cycle warm-up at +0.75 V and -0.9 V (``make warmup``), frame 0 gave the same word as
+frame 1 at tt, slow and fast and at cold_high with +0.75 V, but read 8 codes (0.24 mV) off at cold_high with
+-0.9 V. After 32 cycles frame 0 read frame 1's word there. The eight runs have not been repeated with 32 cycles.
 
 Modes
 -----

@@ -62,7 +62,7 @@ Where the covering part is not built yet, the case stands on the pending list (s
      - The switched-capacitor CMFB starts from an arbitrary voltage and needs about 30 cycles to settle, which spoils the
        only frame of a whole-circuit run.
      - Moderate
-     - The controller holds the integrators in reset for a warm-up after rst_n is released, 16 cycles since W6.
+     - The controller holds the integrators in reset for 32 cycles after rst_n is released (W6).
      - tests/rtl/tb_frame.sv (warm-up length); make warmup; conv128 and modes128
    * - R8
      - A capacitor-ratio error of 0.55 % already fails the stf row.
@@ -202,8 +202,9 @@ Where the covering part is not built yet, the case stands on the pending list (s
        had not been shown from a real power-up, and it was a fifth of every whole-channel run.
      - Moderate
      - The decks power up from their supply ramps with no .ic. The output common modes come up about 0.5 V off and
-       the switched-capacitor CMFB removes a third of the error a cycle, so WARMUP is 16 cycles. Every consumer of
-       the constant (the benches, tb_frame, the Verilator bench, ctrl_cosim.sp) reads it from the RTL.
+       the switched-capacitor CMFB removes a third of the error a cycle. 16 cycles left frame 0 8 codes off at
+       cold_high with -0.9 V and 32 did not, so WARMUP stays 32. Every consumer of the constant (the benches,
+       tb_frame, the Verilator bench, ctrl_cosim.sp) reads it from the RTL.
      - make warmup (frames 0 and 1 at four corners and two inputs, the same word in seven runs, 8 codes apart at
        cold_high with -0.9 V, listed on signoff/pending); conv128 and modes128 in CI; tests/test_rtl_bench.py,
        tests/test_rtl.py

@@ -121,8 +121,8 @@ Warm-up from power-up
    cold_high 278 mV    15.6 mV   0.56 mV    0.23 mV
    ========= ========= ========= ========== ==========
 
-   WARMUP is now 16 cycles, so frame 0 starts at 144 us, with both common modes within 0.5 mV of their value in
-   reset at every corner. A faster CMFB start (larger refresh capacitors while RSTI is high) would shorten this
+   WARMUP was then set to 16 cycles, so that frame 0 starts at 144 us, with both common modes within 0.5 mV of
+   their value in reset at every corner. A faster CMFB start (larger refresh capacitors while RSTI is high) would shorten this
    further. It was tried in the trial of reworked cells below, where its loads stopped the phases bench at slow, so
    it is not part of this change.
 
@@ -148,7 +148,10 @@ Warm-up from power-up
 
    The two words of the miss are the two that the other corners read at -0.9 V, so the input sits near a boundary
    between them. Frame 1 starts from frame 0's end state and frame 0 from the reset, so a longer warm-up may not
-   change frame 1's word. This miss stays open on signoff/pending. WARMUP_CHECK
+   change frame 1's word. A scratch copy with WARMUP at 32 then ran frame 0 alone at cold_high with -0.9 V (signoff
+   sim, 164 cycles). It read -29463, frame 1's word of the 16-cycle run, so 16 cycles were too short there. WARMUP
+   is back at 32 cycles, and lengths between 17 and 31 were not tried. The miss stays on signoff/pending until
+   make warmup has run whole with the 32-cycle warm-up.
 
 A whole-channel run within 730,000 iterations
    The aim for a conv128 run at tt is 730,000 Newton iterations, half of the 1,457,758 of the CI run of 2dbf711.
@@ -157,9 +160,10 @@ A whole-channel run within 730,000 iterations
    1. The trial of reworked timing cells and a 10-cycle warm-up (below, under switching events a cycle) reached
       1,135,167 in a clean-clone CI run of its own, but stopped conv128 at slow and was not kept.
    2. The 16-cycle warm-up from power-up (warm-up from power-up, above) cut the run to 148 cycles. conv128 at tt
-      cost 1,316,167 iterations in the CI run of c0931d5, 8,757 a cycle after 30 us against 8,776 before.
+      cost 1,316,167 iterations in the CI run of c0931d5, 8,757 a cycle after 30 us against 8,776 before. It was
+      not kept, because 16 cycles left frame 0 8 codes off at cold_high with -0.9 V.
 
-   A cycle's cost is unchanged, and 730,000 iterations over 148 cycles would need about 4,600 a cycle. That needs
+   A cycle's cost is unchanged, and 730,000 iterations over 164 cycles would need about 4,100 a cycle. That needs
    a looser solver setting, which needs threshold stages that the step can follow (where a looser setting stops
    on the cells kept, above).
 

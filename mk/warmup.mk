@@ -6,7 +6,7 @@ WARMUP_INPUTS  := 0.75 -0.9
 .PHONY: warmup
 
 # frames 0 and 1 from power-up at each corner and input, side by side, outside CI; the warm-up in the RTL is long
-# enough where every run's two words are the same. Eight runs of about 270 cycles each, which report their last
+# enough where every run's two words are the same. Eight runs of about 290 cycles each, which report their last
 # ten-cycle mark every five minutes
 warmup: deps all
 	mkdir -p $(WARMUP_BUILD)

@@ -18,9 +18,9 @@ module bitsill_ctrl (
 );
 
     // the integrators' output common mode comes up about 0.5 V off and the switched-capacitor cmfb takes a
-    // third of the error each cycle, so after 16 cycles it lies within 0.5 mV of its settled value in reset;
-    // frames 0 and 1 then give the same word from power-up at every corner (make warmup)
-    localparam int WARMUP = 16;
+    // third of the error each cycle. after 16 cycles frame 0 still read 8 codes off at cold_high with -0.9 V
+    // (make warmup), and after 32 it read frame 1's word there
+    localparam int WARMUP = 32;
     localparam logic signed [23:0] GAIN_512 = 24'sd466946;
     localparam logic signed [23:0] GAIN_128 = 24'sd7515253;
     localparam logic signed [17:0] LIMIT_512 = 18'sd486;

@@ -37,7 +37,8 @@ spec check stopped at inband_noise with OSError 36 and signoff/bitsill.toml ende
 had judged were all met. The rows after inband_noise (rtl_bench, rtl_reset, the flow's rows and the 30 phase rows)
 and the three planted faults ran but were not judged. Two 'tool:' rows on signoff/pending now hold both items open,
 so the same run ends in SIGNOFF OPEN; that ending has not been run here. The figures of the unjudged rows below are
-those of the CI run of commit 2dbf711. The fine buffer is drawn, so every bench that
+those of the CI run of commit 2dbf711. That run of c0931d5 had a 16-cycle warm-up. WARMUP is back at 32 cycles
+since (doc/failures.rst, warm-up from power-up), and .ci/run has not been run with it. The fine buffer is drawn, so every bench that
 holds it simulates its extracted netlist with the fingers merged (see below). Every block bench takes IB and VOCM
 from bias_gen, as the channel does, except fine_offset_drawn, whose bench may hold drawn blocks only. The other
 blocks are schematics with the kit's junction areas and estimated wire and plate loads. signoff marks every row
@@ -127,7 +128,8 @@ specification's ranges (`make crossings` on 1f6822f), and doc/mismatch.rst the b
 ### Simulation cost
 
 The whole channel has about 640 transistors, and ngspice spends most of a run evaluating them. A run of one OSR-128
-frame with its 16-cycle warm-up is 148 cycles (1184 us), from the supply ramps with no initial condition. The
+frame with its 32-cycle warm-up is 164 cycles (1312 us), from the supply ramps with no initial condition. The CI
+run of c0931d5 below had a 16-cycle warm-up, 148 cycles a run, which was not kept (doc/failures.rst). The
 whole-channel decks use KLU, raise trtol to 3 after 30 us and keep a 20 ns maximum step. Each run pauses every ten
 cycles and prints the time reached, the minutes elapsed and ngspice's counts so far (`make conversion` shows these
 lines as it goes), and conv128 and modes128 print the counts of the whole run and of an average cycle after 30 us.
@@ -141,12 +143,12 @@ ngspice's counts for conv128 at tt in the CI run of c0931d5:
 
 At slow and fast a run took 1,321,651 and 1,300,285 iterations, and modes128 1,223,264 to 1,322,925. The six
 whole-channel runs went side by side and took 69.9 to 76.4 minutes each, and .ci/run took 82 minutes, against the aim
-of 30. A machine with 2 cores would run the six whole-channel runs three at a time, which does not fit CI's 120
+of 30. The 32-cycle warm-up adds 16 cycles a run, about 8 minutes. A machine with 2 cores would run the six whole-channel runs three at a time, which does not fit CI's 120
 minutes. The benches allow 130 minutes each.
 
 The aim for a conv128 run at tt is 730,000 iterations. The trial of reworked timing cells reached 1,135,167 (not
-kept, since a full run stopped at slow), and the 16-cycle warm-up 1,316,167, against 1,457,758 with the 32-cycle
-warm-up and its .ic. Both attempts are in doc/failures.rst, and the aim stands on signoff/pending. trtol 5 and 7
+kept, since a full run stopped at slow), and the 16-cycle warm-up 1,316,167 (not kept, since frame 0 read 8 codes
+off at cold_high with -0.9 V), against 1,457,758 with the 32-cycle warm-up and its .ic. Both attempts are in doc/failures.rst, and the aim stands on signoff/pending. trtol 5 and 7
 after start-up cut a cycle's iterations by 11 % and 19 % with the same decisions over ten cycles, but each stopped
 a full run where a slow ramp meets a threshold inverter in buffer_timing or clock_gen, so the runs keep trtol 3
 (doc/failures.rst, trtol after start-up, and where a looser setting stops on the cells kept).
@@ -194,7 +196,7 @@ Two commands do all of the set-up on a fresh machine of this kind, from the repo
 | `make flow` | takes the controller through the kit's stock OpenROAD flow in build/flow and prints its route violations and its slack at the slow and fast library corners with a 5 % derate, in 16 minutes on two cores (commit 3e140ed) |
 | `make rtl-bench`, `make rtl-reset` | the controller's self-checking Verilator bench against the model, and its Icarus reset test, in under a minute |
 | `make plots` | remakes the datasheet's plots in doc/ from the model and from `signoff sim` runs of settle at tt and model_sndr at slow, in about 10 minutes; it needs matplotlib, which CI does not install |
-| `make warmup` | runs frames 0 and 1 from power-up with no initial condition at tt, slow, fast and cold_high, each at +0.75 V and -0.9 V, eight runs side by side, and prints each run's two words and its output common modes at the frame start; the warm-up is long enough where every run's two words are the same; about 140 minutes on eight cores (commit 644dbdd) |
+| `make warmup` | runs frames 0 and 1 from power-up with no initial condition at tt, slow, fast and cold_high, each at +0.75 V and -0.9 V, eight runs side by side, and prints each run's two words and its output common modes at the frame start; the warm-up is long enough where every run's two words are the same; about 140 minutes on eight cores with a 16-cycle warm-up (commit 644dbdd) |
 | `make crossings` | runs the short benches at the four crossings of crossings/crossings.toml and writes doc/crossings.rst, in 50 minutes on two cores beside other runs (commit 1f6822f) |
 
 The project needs the sign-off command `signoff`, which is installed on these machines and judges every locked row.
@@ -227,7 +229,7 @@ PDK_ROOT and OpenROAD-flow-scripts under FLOW_HOME. Python needs pytest and NumP
 | osr | in | 1 selects OSR 512, 0 selects OSR 128, sampled at each frame start |
 | tm[1:0] | in | 00 normal, 01 inputs shorted to VREF, 10 coarse buffer only, 11 fine buffer only, sampled at each frame start |
 | bs | in | comparator bit |
-| rsti | out | integrator reset, high through the 16-cycle warm-up (WARMUP in rtl/bitsill_ctrl.sv) and in the first cycle of every frame |
+| rsti | out | integrator reset, high through the 32-cycle warm-up (WARMUP in rtl/bitsill_ctrl.sv) and in the first cycle of every frame |
 | chop | out | chopper request at CLK/8, aligned to the frame |
 | short, callow, fallow | out | input mux and buffer enables of the running frame's mode |
 | eof | out | high in the last cycle before each frame; the hub must switch electrodes on the clock edge that ends it |
