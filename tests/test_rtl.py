@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from benches import timing
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "bitsill_ctrl.sv"
 BENCH = ROOT / "tests" / "rtl" / "tb_frame.sv"
@@ -18,8 +20,8 @@ def run_bench(source, folder):
     assert shutil.which("iverilog"), "iverilog is not installed"
     assert shutil.which("vvp"), "vvp is not installed"
     image = folder / "tb_frame.vvp"
-    warmup = re.search(r"localparam int WARMUP = (\d+);", RTL.read_text()).group(1)
-    subprocess.run(["iverilog", "-g2012", f"-Ptb_frame.WARMUP={warmup}", "-o", str(image), str(source), str(BENCH)],
+    subprocess.run(["iverilog", "-g2012", f"-Ptb_frame.WARMUP={timing.warmup_cycles()}", "-o", str(image), str(source),
+                    str(BENCH)],
                    check=True, capture_output=True, text=True)
     return subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
 
