@@ -223,8 +223,9 @@ Modes
      - fine only
      - the fine buffer for all of PH1
 
-A dead coarse path shows up as a wrong word in mode 10, and a dead fine path as one in mode 11, while the other
-modes still read right (doc/test_modes.rst).
+A dead coarse path shows up as a wrong word in mode 10 alone. A dead fine path shows up as one in mode 11, and a
+dead fine buffer makes normal mode read wrong too, because the fine buffer finishes every sample there, while mode
+10 still reads right (doc/test_modes.rst).
 
 Output coding
 -------------
@@ -312,7 +313,7 @@ whole channel. The figures are those of the CI run of commit 2dbf711 (``signoff 
      - at least 72 dB at slow
      - 84.7 dB
      - 85.5 dB
-     - 74.8 dB
+     - 74.8 dB (understated, see the text)
      - model, model_sndr
    * - Fine buffer noise at the chopping frequency (stretch, 20 nV/rtHz)
      -
@@ -372,8 +373,8 @@ whole channel. The figures are those of the CI run of commit 2dbf711 (``signoff 
 The SNDR of the model counts kT/C of C1, C3 and C4, the fine buffer's noise from .noise at the chopping
 frequency, and int1's OTA noise from .noise of ota_fd with bias_gen's bias, each as an estimate, with the OTA's
 gain and the input leg's settling residue at the corner. Its noise at slow is 27.9 uV rms in the words against a
-tone of 523 mV rms. At fast int1's OTA gives 77.9 uV in the band against 8.4 uV at slow, so the stretch SNDR of
-75 dB is missed there.
+tone of 523 mV rms. At fast the estimate books the leakage current noise at int1's summing nodes, which its
+.noise run integrates on C2 with no reset, as OTA input noise, so it understates the SNDR there.
 
 The supply current is 745.0 uA from VDDA at tt, 0.005 uA from VDDD for the level shifters and 1.45 uA for the
 controller, an estimate from OpenSTA on its synthesised netlist at the activity of a gate-level frame.
@@ -393,8 +394,8 @@ Known limits
 - The in-band noise row is missed. The one-bit quantizer's error is far from white within the band, 6.65 dB below
   the 1/3 of power that the row's prediction assumes, and three checks of the measurement read -6.63 to -7.32 dB
   (doc/failures.rst).
-- int1's OTA is not chopped, so its offset reaches the converter unreduced and its flicker noise sets the SNDR at
-  fast. Chopping the first integrator and a digital offset store are later work.
+- int1's OTA is not chopped, so its offset reaches the converter unreduced. Chopping the first integrator and a
+  digital offset store are later work.
 - At the crossings of passives against transistors (ss with bcs passives, ff with wcs) the enable window leaves
   its bounds, though settling still meets its row there (doc/crossings.rst).
 

@@ -4,7 +4,8 @@ Design review
 The architecture was reviewed before any circuit was designed, by reading and hand calculation against the
 specification and its locked limits. A second review of the plan added the cases S1 and S2, a review of the first cut
 added C1 to C6 and C12 to C17, and a review of the second landing added W1 to W4 and C7 to C11. W5 was found by the phase bench at
-the crossings, and W6 and W7 come from the work on a whole-channel run's cost. The table keeps each failing case with its severity, the fix taken and the run or test that covers it.
+the crossings, W6 and W7 come from the work on a whole-channel run's cost, and C18 corrects two statements of the
+datasheet. The table keeps each failing case with its severity, the fix taken and the run or test that covers it.
 Where the covering part is not built yet, the case stands on the pending list (signoff/pending).
 
 .. list-table::
@@ -291,3 +292,9 @@ Where the covering part is not built yet, the case stands on the pending list (s
      - Minor
      - doc/datasheet.rst is written, with its plots made by ``make plots``.
      - doc/datasheet.rst; the README's results table and signoff/pending name the same CI run
+   * - C18
+     - The datasheet said a dead fine path leaves normal mode right, and blamed the fast SNDR of 74.8 dB on OTA
+       flicker noise, where the estimate books leakage noise integrated on C2.
+     - Minor
+     - Both corrected in words.
+     - None (words only).
