@@ -29,17 +29,16 @@ is doc/datasheet.rst.
 ## Results
 
 The figures below come from the run of `signoff run signoff/bitsill.toml` that .ci/run made on a clean clone of
-commit c0931d5 on 2026-12-25, with HOME unset. .ci/run exited with 2 after 4937 s (82 minutes) on this machine's 8
-cores. Its first 7 minutes shared the machine with two power-up runs of `make warmup`, and a scratch run at nice 10
-used one core throughout. pytest passed its 239 cases, and signoff/buffer_fine.toml ended in SIGNOFF PASS. The lock
-now gives inband_noise three out_of_reach records as sentences, while signoff 1.6c reads each as a file, so its
-spec check stopped at inband_noise with OSError 36 and signoff/bitsill.toml ended in SIGNOFF FAIL. The 18 rows it
-had judged were all met. The rows after inband_noise (rtl_bench, rtl_reset, the flow's rows and the 30 phase rows)
-and the three planted faults ran but were not judged. Two 'tool:' rows on signoff/pending now hold both items open,
-so the same run ends in SIGNOFF OPEN; that ending has not been run here. The figures of the unjudged rows below are
-those of the CI run of commit 2dbf711. That run of c0931d5 had a 16-cycle warm-up. WARMUP is back at 32 cycles
-since (doc/failures.rst, warm-up from power-up), and .ci/run has not been run with it. The fine buffer is drawn, so every bench that
-holds it simulates its extracted netlist with the fingers merged (see below). Every block bench takes IB and VOCM
+commit be933a3 on 2026-12-25, with HOME empty and no ../shared beside the clone, so signoff's own lock step read
+N/A there (`signoff lock` in the working tree passed). .ci/run exited with 0 after 5172 s (86 minutes) on this
+machine's 8 cores. pytest passed its 241 cases, signoff/buffer_fine.toml ended in SIGNOFF PASS, and
+signoff/bitsill.toml in SIGNOFF OPEN. The lock gives inband_noise three out_of_reach records as sentences, while
+signoff 1.6c reads each as a file, so its spec check stopped at inband_noise with OSError 36 after 18 rows, all
+met, and the three planted faults were not judged; two 'tool:' rows on signoff/pending hold both items open. The
+rows after inband_noise (rtl_bench, rtl_reset, the flow's rows and the 30 phase rows) ran but were not judged.
+Each figure in the table is that run's value (its values.csv), and each is the same as the earlier CI runs of
+c0931d5 and 2dbf711 gave. The fine buffer is drawn, so every bench that holds it simulates its extracted netlist
+with the fingers merged (see below). Every block bench takes IB and VOCM
 from bias_gen, as the channel does, except fine_offset_drawn, whose bench may hold drawn blocks only. The other
 blocks are schematics with the kit's junction areas and estimated wire and plate loads. signoff marks every row
 "met on the schematic" while any block of its bench has no layout.
@@ -129,30 +128,30 @@ specification's ranges (`make crossings` on 1f6822f), and doc/mismatch.rst the b
 ### Simulation cost
 
 The whole channel has about 640 transistors, and ngspice spends most of a run evaluating them. A run of one OSR-128
-frame with its 32-cycle warm-up is 164 cycles (1312 us), from the supply ramps with no initial condition. The CI
-run of c0931d5 below had a 16-cycle warm-up, 148 cycles a run, which was not kept (doc/failures.rst). The
+frame with its 32-cycle warm-up is 164 cycles (1312 us), from the supply ramps with no initial condition. The
 whole-channel decks use KLU, raise trtol to 3 after 30 us and keep a 20 ns maximum step. Each run pauses every ten
 cycles and prints the time reached, the minutes elapsed and ngspice's counts so far (`make conversion` shows these
 lines as it goes), and conv128 and modes128 print the counts of the whole run and of an average cycle after 30 us.
-ngspice's counts for conv128 at tt in the CI run of c0931d5:
+ngspice's counts for conv128 at tt in the CI run of be933a3:
 
 | ngspice counter (rusage) | Whole run | A cycle after 30 us |
 |---|---|---|
-| Transient iterations | 1,316,167 | 8,757 |
-| Accepted timepoints | 294,125 | 1,954 |
-| Rejected timepoints | 106,481 | 706 |
+| Transient iterations | 1,459,490 | 8,777 |
+| Accepted timepoints | 326,170 | 1,958 |
+| Rejected timepoints | 118,155 | 708 |
 
-At slow and fast a run took 1,321,651 and 1,300,285 iterations, and modes128 1,223,264 to 1,322,925. The six
-whole-channel runs went side by side and took 69.9 to 76.4 minutes each, and .ci/run took 82 minutes, against the aim
-of 30. The 32-cycle warm-up adds 16 cycles a run, about 8 minutes. A machine with 2 cores would run the six whole-channel runs three at a time, which does not fit CI's 120
+At slow and fast a run took 1,466,317 and 1,439,990 iterations, and modes128 1,367,039 to 1,468,639. The six
+whole-channel runs went side by side and took 68.8 to 74.5 minutes each, and .ci/run took 86 minutes, against the
+aim of 30. A machine with 2 cores would run the six whole-channel runs three at a time, which does not fit CI's 120
 minutes. The benches allow 130 minutes each.
 
 The aim for a conv128 run at tt is 730,000 iterations. The trial of reworked timing cells reached 1,135,167 (not
 kept, since a full run stopped at slow), and the 16-cycle warm-up 1,316,167 (not kept, since frame 0 read 8 codes
-off at cold_high with -0.9 V), against 1,457,758 with the 32-cycle warm-up and its .ic. Both attempts are in doc/failures.rst, and the aim stands on signoff/pending. trtol 5 and 7
-after start-up cut a cycle's iterations by 11 % and 19 % with the same decisions over ten cycles, but each stopped
-a full run where a slow ramp meets a threshold inverter in buffer_timing or clock_gen, so the runs keep trtol 3
-(doc/failures.rst, trtol after start-up, and where a looser setting stops on the cells kept).
+off at cold_high with -0.9 V), against 1,459,490 with the 32-cycle warm-up from power-up. Both attempts are in
+doc/failures.rst, and the aim stands on signoff/pending. trtol 5 and 7 after start-up cut a cycle's iterations by
+11 % and 19 % with the same decisions over ten cycles, but each stopped a full run where a slow ramp meets a
+threshold inverter in buffer_timing or clock_gen, so the runs keep trtol 3 (doc/failures.rst, trtol after
+start-up, and where a looser setting stops on the cells kept).
 
 ### Fine buffer layout
 
