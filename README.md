@@ -37,9 +37,9 @@ signoff 1.6c reads each as a file, so its spec check stopped at inband_noise wit
 met, and the three planted faults were not judged; two 'tool:' rows on signoff/pending hold both items open. The
 rows after inband_noise (rtl_bench, rtl_reset, the flow's rows and the 30 phase rows) ran but were not judged.
 Each figure in the table is that CI run's value (fine_offset_drawn from its run of signoff/buffer_fine.toml), and
-each is the same as the earlier CI runs of c0931d5 and 2dbf711 gave. The fine buffer is drawn, so every bench that holds it simulates its extracted netlist
-with the fingers merged (see below). Every block bench takes IB and VOCM
-from bias_gen, as the channel does, except fine_offset_drawn, whose bench may hold drawn blocks only. The other
+each is the same as the earlier CI runs of c0931d5 and 2dbf711 gave. The fine buffer is drawn, so every bench
+that holds it simulates its extracted netlist with the fingers merged (see below). Every block bench takes IB and
+VOCM from bias_gen, as the channel does, except fine_offset_drawn, whose bench may hold drawn blocks only. The other
 blocks are schematics with the kit's junction areas and estimated wire and plate loads. signoff marks every row
 "met on the schematic" while any block of its bench has no layout.
 
